@@ -94,9 +94,9 @@ XMSN0 BOTN0 BSEL0 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=5.68
 
 * reset switches
 * The shorting switch does most of the differential reset, so it is the widest.
-XMRD OUTP GR OUTN VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=10.9p ad=9p ps=14.36u pd=3.6u  ; 50 Ohm at slow_cold, 0.35 V
-XMRP OUTP GR VCM VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=7.9p ad=6p ps=13.16u pd=2.4u  ; 75 Ohm at slow_cold
-XMRN OUTN GR VCM VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=7.9p ad=6p ps=13.16u pd=2.4u
+XMRD OUTP GR OUTN VSS sg13_lv_nmos w=110u l=0.13u ng=22 as=18.9p ad=16.5p ps=16.76u pd=6.6u  ; 27 Ohm at slow_cold, 0.35 V
+XMRP OUTP GR VCM VSS sg13_lv_nmos w=70u l=0.13u ng=14 as=12.4p ad=10.5p ps=14.96u pd=4.2u  ; 43 Ohm at slow_cold
+XMRN OUTN GR VCM VSS sg13_lv_nmos w=70u l=0.13u ng=14 as=12.4p ad=10.5p ps=14.96u pd=4.2u
 
 * wire loads (estimates)
 CWP OUTP VSS 60f  ; estimate: top-plate bus across 31 units
