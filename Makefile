@@ -1,0 +1,34 @@
+# screenfilter build
+
+PYTHON ?= python3
+BUILD := build
+TAP_TABLES := $(BUILD)/taps/lowpass_6mhz.hex $(BUILD)/taps/bandpass_31mhz.hex
+STIMULI := $(BUILD)/stim/function.txt $(BUILD)/stim/stopband.txt $(BUILD)/stim/image.txt
+COSIM := $(BUILD)/cosim/sequencer.vvp
+RTL := rtl/sf_clock_gate.sv rtl/sf_sequencer.sv
+
+.PHONY: all test function signoff clean
+
+all: $(TAP_TABLES) $(STIMULI) $(COSIM)
+
+$(TAP_TABLES) &: tools/taps.py
+	$(PYTHON) tools/taps.py --out $(BUILD)/taps
+
+$(BUILD)/stim/%.txt: tools/frames.py
+	$(PYTHON) tools/frames.py stimulus $* $@
+
+$(COSIM): $(RTL) benches/cosim/sequencer_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+function: all
+	signoff sim signoff/screenfilter.toml function --corner tt
+
+signoff: all
+	signoff run signoff/screenfilter.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,22 @@
+* screenfilter image rejection of the 31.25 MHz bin
+
+.include $ROOT/cells/sf_top.spice
+.include $ROOT/benches/include/sampler.spice
+.include $ROOT/benches/include/harness.spice
+
+.model sequencer_model d_cosim(simulation="ivlng" delay=10p
++ sim_args=["$ROOT/build/cosim/sequencer.vvp" "+table$ROOT/build/taps/bandpass_31mhz.hex"])
+.model stimulus_model filesource(file="$ROOT/build/stim/image.txt" amploffset=[0 0] amplscale=[1 1]
++ timeoffset=0 timescale=1 timerelative=false amplstep=false)
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+tran 100p 806n
+let held = v(sop) - v(son)
+wrdata held.txt held v(valid_a) v(error_a)
+rusage cputime
+.endc
+
+.end

@@ -1,0 +1,150 @@
+"""Frame stimulus and held-sample measurement"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import frames  # noqa: E402
+
+OFFSET_V = 0.004
+
+
+def held_values(plan, levels, phase_deg=33.0):
+    """Held samples for a plan, each tone at levels[(freq, cm)] of full scale."""
+    values = []
+    for frame in plan:
+        if not frame.toned:
+            values.append(OFFSET_V + (1e-6 if len(values) % 2 else -1e-6))
+            continue
+        amplitude = levels[(frame.freq_hz, frame.cm_offset_v)] * frames.FULL_SCALE_V
+        values.append(OFFSET_V + amplitude * math.cos(math.radians(frame.phase_deg + phase_deg)))
+    return values
+
+
+def write_waveform(folder, plan, values, valid=None, end_s=None, error=0.0):
+    times, held, flags = [0.0], [0.0], [0.0]
+    for index, value in enumerate(values):
+        moment = frames.sample_time(index)
+        times += [moment - 5e-9, moment + 5e-9]
+        held += [value, value]
+        level = 1.0 if valid is None else valid[index]
+        flags += [level, level]
+    if end_s is not None:
+        keep = [i for i, t in enumerate(times) if t <= end_s]
+        times, held, flags = ([seq[i] for i in keep] for seq in (times, held, flags))
+    rows = "".join(f"{t:.9e} {h:.9e} {t:.9e} {f:.3f} {t:.9e} {error:.3f}\n" for t, h, f in zip(times, held, flags))
+    (folder / "held.txt").write_text(rows)
+
+
+def test_function_gain_is_the_known_answer(tmp_path):
+    plan = frames.PLANS["function"]
+    level = 10 ** (-1.0 / 20)
+    levels = {(1.5e6, cm): level for cm in (0.0, 0.02, -0.02)}
+    write_waveform(tmp_path, plan, held_values(plan, levels))
+    figures = frames.measure("function", tmp_path)
+    assert figures["gain_db"] == pytest.approx(-1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("low_cm", [0.02, -0.02])
+def test_function_picks_the_lowest_common_mode(tmp_path, low_cm):
+    plan = frames.PLANS["function"]
+    levels = {(1.5e6, cm): 0.9 for cm in (0.0, 0.02, -0.02)}
+    levels[(1.5e6, low_cm)] = 0.45
+    write_waveform(tmp_path, plan, held_values(plan, levels))
+    figures = frames.measure("function", tmp_path)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.45), abs=0.01)
+
+
+@pytest.mark.parametrize("worst_freq", [25e6, 110e6])
+def test_stopband_attenuation_and_band_edges(tmp_path, worst_freq):
+    plan = frames.PLANS["stopband"]
+    levels = {(1.5e6, 0.0): 0.9, (5e6, 0.0): 0.9 * 10 ** (-2 / 20), (7e6, 0.0): 0.9 * 10 ** (-4 / 20),
+              (25e6, 0.0): 0.9e-2, (60e6, 0.0): 0.9e-2, (110e6, 0.0): 0.9e-2}
+    levels[(worst_freq, 0.0)] = 0.9 * 10 ** (-33 / 20)
+    write_waveform(tmp_path, plan, held_values(plan, levels))
+    figures = frames.measure("stopband", tmp_path)
+    assert figures["atten_db"] == pytest.approx(33.0, abs=0.01)
+    assert figures["gain_5mhz_db"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["loss_7mhz_db"] == pytest.approx(4.0, abs=0.01)
+    assert figures["floor_margin_db"] > 10.0
+
+
+def test_image_rejection_sign(tmp_path):
+    plan = frames.PLANS["image"]
+    levels = {(31.25e6, 0.0): 0.8, (93.75e6, 0.0): 0.008}
+    write_waveform(tmp_path, plan, held_values(plan, levels))
+    assert frames.measure("image", tmp_path)["rejection_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_quadrature_frames_recover_amplitude_at_any_phase():
+    for phase in (0.0, 45.0, 170.0, -100.0):
+        radians = math.radians(phase)
+        assert frames.tone_amplitude(1 + 0.3 * math.cos(radians), 1 - 0.3 * math.sin(radians), 1.0) == pytest.approx(0.3)
+
+
+def test_worst_picks_the_smallest_in_either_order():
+    assert frames.worst({"a": 31.0, "b": 45.0}) == ("a", 31.0)
+    assert frames.worst({"b": 45.0, "a": 31.0}) == ("a", 31.0)
+
+
+def test_floor_is_the_spread_of_untoned_frames():
+    plan = frames.PLANS["image"]
+    samples = [0.001, 0.001 + 1e-5] + [0.0] * 4
+    assert frames.floor_db(plan, samples) == pytest.approx(-80.0, abs=0.01)
+
+
+def test_stimulus_starts_each_frame_at_its_phase():
+    plan = [frames.Frame(), frames.Frame(10e6, 0.0, 0.02), frames.Frame(10e6, 90.0, 0.0)]
+    data = frames.stimulus(plan)
+    for index, expected in ((1, (0.02 + 0.05, 0.02 - 0.05)), (2, (0.0, 0.0))):
+        start = frames.frame_start(index)
+        positive = np.interp(start, data[:, 0], data[:, 1])
+        negative = np.interp(start, data[:, 0], data[:, 2])
+        assert (positive, negative) == pytest.approx(expected, abs=2e-4)
+    quarter = frames.frame_start(1) + 25e-9
+    assert np.interp(quarter, data[:, 0], data[:, 1]) == pytest.approx(0.02, abs=2e-4)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(frames.MeasureError, match="missing"):
+        frames.measure("function", tmp_path)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    (tmp_path / "held.txt").write_text("0 1 0 1 0 0\n1e-9 nan 1e-9 x 1e-9 0\n")
+    with pytest.raises(frames.MeasureError):
+        frames.measure("function", tmp_path)
+
+
+def test_invalid_frame_fails(tmp_path):
+    plan = frames.PLANS["image"]
+    levels = {(31.25e6, 0.0): 0.8, (93.75e6, 0.0): 0.008}
+    valid = [1.0] * len(plan)
+    valid[3] = 0.0
+    write_waveform(tmp_path, plan, held_values(plan, levels), valid)
+    with pytest.raises(frames.MeasureError, match="VALID"):
+        frames.measure("image", tmp_path)
+
+
+def test_short_run_fails(tmp_path):
+    plan = frames.PLANS["image"]
+    levels = {(31.25e6, 0.0): 0.8, (93.75e6, 0.0): 0.008}
+    write_waveform(tmp_path, plan, held_values(plan, levels), end_s=frames.sample_time(4))
+    with pytest.raises(frames.MeasureError, match="before its sample"):
+        frames.measure("image", tmp_path)
+
+
+def test_table_error_fails(tmp_path):
+    plan = frames.PLANS["image"]
+    levels = {(31.25e6, 0.0): 0.8, (93.75e6, 0.0): 0.008}
+    write_waveform(tmp_path, plan, held_values(plan, levels), error=1.2)
+    with pytest.raises(frames.MeasureError, match="table or output error"):
+        frames.measure("image", tmp_path)
+
+
+def test_post_script_exits_non_zero_on_bad_input(tmp_path):
+    assert frames.main(["measure", "function", str(tmp_path)]) == 1

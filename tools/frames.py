@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+"""Frame stimulus and held-sample measurement"""
+
+import argparse
+import dataclasses
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FRAME_S = 130e-9
+FIRST_FRAME_S = 4e-9
+# Sample 20 ns after HOLD rises at half-slot 127 of the frame.
+SAMPLE_OFFSET_S = 147e-9
+# Tones change at the start of the reset slot, 2 ns before the frame.
+SWITCH_LEAD_S = 2e-9
+FULL_SCALE_V = 0.1
+FLOOR_MARGIN_DB = 10.0
+
+
+@dataclasses.dataclass(frozen=True)
+class Frame:
+    freq_hz: float = 0.0
+    phase_deg: float = 0.0
+    cm_offset_v: float = 0.0
+
+    @property
+    def toned(self):
+        return self.freq_hz > 0
+
+
+def tone_pair(freq_hz, cm_offset_v=0.0):
+    return [Frame(freq_hz, 0.0, cm_offset_v), Frame(freq_hz, 90.0, cm_offset_v)]
+
+
+PLANS = {
+    "function": [Frame(), Frame()] + tone_pair(1.5e6)
+    + [Frame(0.0, 0.0, 0.02)] + tone_pair(1.5e6, 0.02)
+    + [Frame(0.0, 0.0, -0.02)] + tone_pair(1.5e6, -0.02),
+    "stopband": [Frame(), Frame()] + sum((tone_pair(f) for f in (1.5e6, 5e6, 7e6, 25e6, 60e6, 110e6)), []),
+    "image": [Frame(), Frame()] + tone_pair(31.25e6) + tone_pair(93.75e6),
+}
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# Stimulus
+
+def frame_start(index):
+    return FIRST_FRAME_S + index * FRAME_S
+
+
+def stimulus(plan, points_per_cycle=128, max_step_s=1e-9):
+    """Half-EMF per side and common-mode offset, as time, positive, negative columns."""
+    rows = []
+    for index, frame in enumerate(plan):
+        begin = 0.0 if index == 0 else frame_start(index) - SWITCH_LEAD_S
+        end = frame_start(index + 1) - SWITCH_LEAD_S
+        step = max_step_s if not frame.toned else min(max_step_s, 1.0 / (frame.freq_hz * points_per_cycle))
+        count = int(math.ceil((end - begin) / step))
+        times = begin + np.arange(count) * (end - begin) / count
+        if index > 0:
+            times[0] += 1e-12
+        phase = 2 * np.pi * frame.freq_hz * (times - frame_start(index)) + np.radians(frame.phase_deg)
+        half = 0.5 * FULL_SCALE_V * np.cos(phase) if frame.toned else np.zeros_like(times)
+        rows.append(np.column_stack([times, frame.cm_offset_v + half, frame.cm_offset_v - half]))
+    return np.vstack(rows)
+
+
+def write_stimulus(name, path):
+    plan = PLANS[name]
+    data = stimulus(plan)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path, data, fmt="%.6e")
+    end = sample_time(len(plan) - 1) + 5e-9
+    print(f"frames: {name}: {len(plan)} frames, {len(data)} points, run to {end * 1e9:.0f} ns, {path}")
+
+
+# Held samples
+
+def read_waveform(path):
+    """Read wrdata columns: time and held differential, time and VALID, time and table error."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: waveform file is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable waveform ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != 6:
+        raise MeasureError(f"{path}: expected six columns, got {data.shape[1]} in {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: waveform is not finite or time runs backwards")
+    if np.max(data[:, 5]) > 0.5:
+        raise MeasureError(f"{path}: the sequencer flagged a table or output error")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def sample_time(index):
+    return frame_start(index) + SAMPLE_OFFSET_S
+
+
+# Amplitudes
+
+def db(ratio):
+    if not ratio > 0 or not math.isfinite(ratio):
+        raise MeasureError(f"cannot take dB of {ratio}")
+    return 20 * math.log10(ratio)
+
+
+def tone_amplitude(in_phase, quadrature, offset):
+    """Amplitude of a tone from its 0 and 90 degree frames."""
+    return math.hypot(in_phase - offset, quadrature - offset)
+
+
+def worst(figures):
+    """Name and value of the smallest figure."""
+    if not figures:
+        raise MeasureError("nothing to pick a worst from")
+    name = min(figures, key=lambda key: figures[key])
+    return name, figures[name]
+
+
+def tone_levels(plan, samples):
+    """Relative amplitude of each toned pair, keyed by (freq, cm offset)."""
+    if len(samples) != len(plan):
+        raise MeasureError(f"{len(samples)} samples for {len(plan)} frames")
+    offsets = {}
+    for frame, value in zip(plan, samples):
+        if not frame.toned:
+            offsets.setdefault(frame.cm_offset_v, []).append(value)
+    levels = {}
+    index = 0
+    while index < len(plan):
+        frame = plan[index]
+        if not frame.toned:
+            index += 1
+            continue
+        pair = plan[index:index + 2]
+        if len(pair) != 2 or pair[1].freq_hz != frame.freq_hz or pair[1].phase_deg - frame.phase_deg != 90.0:
+            raise MeasureError(f"frame {index}: a tone needs frames at 0 and 90 degrees")
+        if frame.cm_offset_v not in offsets:
+            raise MeasureError(f"frame {index}: no untoned frame at its common mode")
+        offset = float(np.mean(offsets[frame.cm_offset_v]))
+        amplitude = tone_amplitude(samples[index], samples[index + 1], offset)
+        levels[(frame.freq_hz, frame.cm_offset_v)] = amplitude / FULL_SCALE_V
+        index += 2
+    return levels
+
+
+def floor_db(plan, samples):
+    """Spread of the first two untoned frames, relative to full scale."""
+    untoned = [value for frame, value in zip(plan, samples) if not frame.toned and frame.cm_offset_v == 0.0]
+    if len(untoned) < 2:
+        raise MeasureError("the floor needs two untoned frames")
+    spread = max(abs(untoned[1] - untoned[0]), 1e-9)
+    return db(spread / FULL_SCALE_V)
+
+
+def figures_for(name, plan, samples):
+    levels = tone_levels(plan, samples)
+    figures = {}
+    if name == "function":
+        gains = {f"gain_cm{int(round(cm * 1000)):+d}mv_db": db(level) for (freq, cm), level in levels.items()}
+        _, figures["gain_db"] = worst(gains)
+        figures.update(gains)
+    elif name == "stopband":
+        reference = levels[(1.5e6, 0.0)]
+        stops = {f: db(reference / levels[(f, 0.0)]) for f in (25e6, 60e6, 110e6)}
+        _, figures["atten_db"] = worst(stops)
+        for freq, value in stops.items():
+            figures[f"atten_{freq / 1e6:.0f}mhz_db"] = value
+        figures["gain_5mhz_db"] = db(levels[(5e6, 0.0)] / reference)
+        figures["loss_7mhz_db"] = -db(levels[(7e6, 0.0)] / reference)
+    elif name == "image":
+        figures["rejection_db"] = db(levels[(31.25e6, 0.0)] / levels[(93.75e6, 0.0)])
+    else:
+        raise MeasureError(f"no figures for bench {name}")
+    smallest = min(db(level) for level in levels.values())
+    figures["floor_db"] = -floor_db(plan, samples)
+    figures["floor_margin_db"] = smallest - floor_db(plan, samples)
+    return figures
+
+
+def measure(name, folder):
+    plan = PLANS[name]
+    times, values, valid = read_waveform(Path(folder) / "held.txt")
+    samples = [float(np.interp(sample_time(i), times, values)) for i in range(len(plan))]
+    for index in range(len(plan)):
+        moment = sample_time(index)
+        if moment > times[-1]:
+            raise MeasureError(f"frame {index}: the run ends at {times[-1] * 1e9:.1f} ns, before its sample")
+        if float(np.interp(moment, times, valid)) < 0.5:
+            raise MeasureError(f"frame {index}: VALID is low at its sample ({moment * 1e9:.1f} ns)")
+    for index, value in enumerate(samples):
+        print(f"frames: frame {index} {plan[index]} held {value * 1e3:.4f} mV")
+    return figures_for(name, plan, samples)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write frame stimuli and measure held samples.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    make = commands.add_parser("stimulus")
+    make.add_argument("name", choices=sorted(PLANS))
+    make.add_argument("path")
+    post = commands.add_parser("measure")
+    post.add_argument("name", choices=sorted(PLANS))
+    post.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", ""))
+    args = parser.parse_args(argv)
+
+    if args.command == "stimulus":
+        write_stimulus(args.name, args.path)
+        return 0
+    if not args.folder:
+        print("frames: error: no run folder (SIGNOFF_DIR is unset)", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(args.name, args.folder)
+    except MeasureError as error:
+        print(f"frames: error: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
