@@ -212,5 +212,21 @@ CWOP OUTP VSS 30f $ estimate: bank-side bus across both switch rows
 CWON OUTN VSS 30f
 CWINP INP VSS 20f $ estimate: input bus across the resistor array
 CWINN INN VSS 20f
+CWGT7 GT7 VSS 10f $ estimate: gate strap across both sides
+CWGT6 GT6 VSS 10f
+CWGT5 GT5 VSS 10f
+CWGT4 GT4 VSS 10f
+CWGT3 GT3 VSS 10f
+CWGT2 GT2 VSS 10f
+CWGT1 GT1 VSS 10f
+CWGT0 GT0 VSS 10f
+CWGX7 GX7 VSS 10f
+CWGX6 GX6 VSS 10f
+CWGX5 GX5 VSS 10f
+CWGX4 GX4 VSS 10f
+CWGX3 GX3 VSS 10f
+CWGX2 GX2 VSS 10f
+CWGX1 GX1 VSS 10f
+CWGX0 GX0 VSS 10f
 
 .ends sf_dac
