@@ -2,7 +2,7 @@
 
 .subckt sf_dac INP INN OUTP OUTN GT7 GT6 GT5 GT4 GT3 GT2 GT1 GT0 GX7 GX6 GX5 GX4 GX3 GX2 GX1 GX0 VSS
 
-* Every switch is a stack of identical 1.75 x 0.13 um fingers. The bit 4 unit
+* Every switch is built from identical 1.75 x 0.13 um fingers. The bit 4 unit
 * has 16 fingers (28 um, Ron 2.5% of R_u at slow_cold with 0.40 V on the bank
 * side) and bit 0..3 switches have 1, 2, 4 and 8 fingers, so Ron/R is equal for
 * every bit and series-bit branches have no internal switch nodes that would
