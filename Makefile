@@ -1,7 +1,9 @@
 # screenfilter build
 
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 BUILD := build
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 TAP_TABLES := $(BUILD)/taps/lowpass_6mhz.hex $(BUILD)/taps/bandpass_31mhz.hex
 STIMULI := $(BUILD)/stim/function.txt $(BUILD)/stim/stopband.txt $(BUILD)/stim/image.txt
 COSIM := $(BUILD)/cosim/sequencer.vvp
@@ -11,10 +13,15 @@ RTL := rtl/sf_clock_gate.sv rtl/sf_sequencer.sv
 
 all: $(TAP_TABLES) $(STIMULI) $(COSIM)
 
-$(TAP_TABLES) &: tools/taps.py
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+$(TAP_TABLES) &: tools/taps.py $(PYTHON)
 	$(PYTHON) tools/taps.py --out $(BUILD)/taps
 
-$(BUILD)/stim/%.txt: tools/frames.py
+$(BUILD)/stim/%.txt: tools/frames.py $(PYTHON)
 	$(PYTHON) tools/frames.py stimulus $* $@
 
 $(COSIM): $(RTL) benches/cosim/sequencer_cosim.sv
@@ -22,7 +29,7 @@ $(COSIM): $(RTL) benches/cosim/sequencer_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 test: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest tests
 
 function: all
 	signoff sim signoff/screenfilter.toml function --corner tt
@@ -31,4 +38,4 @@ signoff: all
 	signoff run signoff/screenfilter.toml
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(BUILD) $(VENV)

@@ -9,14 +9,16 @@
 .model stimulus_model filesource(file="$ROOT/build/stim/function.txt" amploffset=[0 0] amplscale=[1 1]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
 
-.options method=gear reltol=1e-4
+* Tolerances sit well under the frame floor; tighter ones cost three times the CPU.
+.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
+.save v(sop) v(son) v(valid_a) v(error_a)
 
 .control
 set num_threads=1
-tran 100p 1326n
+tran 500p 1326n
 let held = v(sop) - v(son)
 wrdata held.txt held v(valid_a) v(error_a)
-rusage cputime
+rusage time
 .endc
 
 .end

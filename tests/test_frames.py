@@ -38,6 +38,7 @@ def write_waveform(folder, plan, values, valid=None, end_s=None, error=0.0):
         times, held, flags = ([seq[i] for i in keep] for seq in (times, held, flags))
     rows = "".join(f"{t:.9e} {h:.9e} {t:.9e} {f:.3f} {t:.9e} {error:.3f}\n" for t, h, f in zip(times, held, flags))
     (folder / "held.txt").write_text(rows)
+    (folder / "run.log").write_text("Total analysis time (seconds) = 321.5\n")
 
 
 def test_function_gain_is_the_known_answer(tmp_path):
@@ -47,6 +48,7 @@ def test_function_gain_is_the_known_answer(tmp_path):
     write_waveform(tmp_path, plan, held_values(plan, levels))
     figures = frames.measure("function", tmp_path)
     assert figures["gain_db"] == pytest.approx(-1.0, abs=0.01)
+    assert figures["cpu_s"] == pytest.approx(321.5)
 
 
 @pytest.mark.parametrize("low_cm", [0.02, -0.02])
@@ -144,6 +146,17 @@ def test_table_error_fails(tmp_path):
     write_waveform(tmp_path, plan, held_values(plan, levels), error=1.2)
     with pytest.raises(frames.MeasureError, match="table or output error"):
         frames.measure("image", tmp_path)
+
+
+def test_cpu_seconds_come_from_the_log(tmp_path):
+    (tmp_path / "run.log").write_text("No. of Data Rows : 10\nTotal analysis time (seconds) = 42.25\n")
+    assert frames.analysis_seconds(tmp_path / "run.log") == pytest.approx(42.25)
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = soon\n")
+    with pytest.raises(frames.MeasureError, match="unreadable"):
+        frames.analysis_seconds(tmp_path / "run.log")
+    (tmp_path / "run.log").write_text("nothing here\n")
+    with pytest.raises(frames.MeasureError, match="no analysis time"):
+        frames.analysis_seconds(tmp_path / "run.log")
 
 
 def test_post_script_exits_non_zero_on_bad_input(tmp_path):

@@ -28,15 +28,26 @@ def test_gain_bisection_hits_code_255():
 
 
 def test_full_scale_code_gives_full_scale_alpha():
-    assert CIRCUIT.ohm_of_alpha(CIRCUIT.alpha_max) == pytest.approx(CIRCUIT.full_scale_ohm, rel=1e-9)
+    assert CIRCUIT.alpha_of_code(255) == pytest.approx(CIRCUIT.alpha_max)
     codes = taps.codes_for_alphas(np.array([CIRCUIT.alpha_max] + [0.0] * 31))
     assert codes[0] == 255 and not codes[1:].any()
 
 
+def test_alpha_of_code_includes_the_branch_charge():
+    circuit = taps.Circuit(branch_f=(0.0,) * 8)
+    plain = 1 - math.exp(-circuit.window_s / (circuit.bank_f * (circuit.lsb_ohm / 128 + circuit.source_ohm)))
+    assert circuit.alpha_of_code(128) == pytest.approx(plain, rel=1e-9)
+    branch = CIRCUIT.branch_f[7]
+    share = branch / (CIRCUIT.bank_f + branch)
+    charged = 1 - math.exp(-CIRCUIT.window_s / ((CIRCUIT.bank_f + branch) * (CIRCUIT.lsb_ohm / 128 + CIRCUIT.source_ohm)))
+    assert CIRCUIT.alpha_of_code(128) == pytest.approx(1 - (1 - share) * (1 - charged), rel=1e-9)
+    assert CIRCUIT.alpha_of_code(128) > plain
+
+
 def test_single_tap_response_is_its_alpha():
-    words = [0] * 31 + [128]
-    alpha = 1 - math.exp(-CIRCUIT.window_s / (CIRCUIT.bank_f * (CIRCUIT.lsb_ohm / 128 + CIRCUIT.source_ohm)))
-    assert abs(taps.response(words, [1.0])[0]) == pytest.approx(alpha, rel=1e-6)
+    for code in (1, 9, 128, 255):
+        words = [0] * 31 + [code]
+        assert abs(taps.response(words, [1.0])[0]) == pytest.approx(CIRCUIT.alpha_of_code(code), rel=1e-6)
 
 
 def test_mixer_sign_inverts_the_response():

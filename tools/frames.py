@@ -181,9 +181,23 @@ def figures_for(name, plan, samples):
     else:
         raise MeasureError(f"no figures for bench {name}")
     smallest = min(db(level) for level in levels.values())
-    figures["floor_db"] = -floor_db(plan, samples)
+    figures["floor_depth_db"] = -floor_db(plan, samples)
     figures["floor_margin_db"] = smallest - floor_db(plan, samples)
     return figures
+
+
+def analysis_seconds(log_path):
+    """CPU seconds of the transient, from ngspice's rusage report."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: simulator log is missing")
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("Total analysis time (seconds) ="):
+            try:
+                return float(line.split("=", 1)[1])
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable analysis time '{line}'") from None
+    raise MeasureError(f"{path}: no analysis time reported")
 
 
 def measure(name, folder):
@@ -198,7 +212,9 @@ def measure(name, folder):
             raise MeasureError(f"frame {index}: VALID is low at its sample ({moment * 1e9:.1f} ns)")
     for index, value in enumerate(samples):
         print(f"frames: frame {index} {plan[index]} held {value * 1e3:.4f} mV")
-    return figures_for(name, plan, samples)
+    figures = figures_for(name, plan, samples)
+    figures["cpu_s"] = analysis_seconds(Path(folder) / "run.log")
+    return figures
 
 
 def main(argv=None):

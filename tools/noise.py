@@ -28,9 +28,9 @@ class NoiseError(RuntimeError):
 # Configurations
 
 def configurations(words):
-    """Reset first, then every tap in time order: (name, rst, tap, th, cr)."""
+    """Hold, reset, then every tap in time order: (name, rst, tap, th, cr)."""
     codes, signs = taps.decode(words)
-    configs = [("reset", 1, 0, 0, 0)]
+    configs = [("hold", 0, 0, 0, 0), ("reset", 1, 0, 0, 0)]
     for index, (code, sign) in enumerate(zip(codes, signs)):
         if code == 0:
             continue
@@ -131,9 +131,9 @@ def complex_pairs(data):
 
 def tau_from_ac(freqs, bank):
     """Time constant of a first-order charging, from the lowest-frequency point."""
-    response = bank[0]
-    omega = 2 * np.pi * freqs[0]
-    tau = -np.imag(1.0 / response) / omega if response != 0 else float("nan")
+    inverse = 1.0 / bank[0] if bank[0] != 0 else complex("nan")
+    # The ratio holds for either mixer sign.
+    tau = inverse.imag / inverse.real / (2 * np.pi * freqs[0])
     if not np.isfinite(tau) or tau <= 0:
         raise NoiseError("the bank does not charge in a tap configuration")
     return tau
@@ -185,25 +185,36 @@ def main():
         if not RPPD_OHM_PER_SQ_MIN <= implied_sheet <= RPPD_OHM_PER_SQ_MAX:
             raise NoiseError(f"rppd unit noise implies {implied_sheet:.0f} Ohm/sq, not thermal noise of the body")
 
-        # Weight each spectrum by the follower and carry it through the frame
+        # Weight each spectrum by the follower's transfer
         window = taps.Circuit().window_s
-        reset_variance = None
-        tap_terms = []
+        variances = {}
+        alphas = {}
+        follower = None
         for name, *_ in configs:
-            freqs, (bank, follower) = complex_pairs(read_columns(folder / f"{name}_ac.txt", 6))
-            gain = np.abs(follower / np.where(bank == 0, np.nan, bank))
-            weight = (gain / gain[0]) ** 2
+            freqs, (bank, follower_out) = complex_pairs(read_columns(folder / f"{name}_ac.txt", 6))
+            if name.startswith("tap"):
+                gain = np.abs(follower_out / bank)
+                follower = (freqs, (gain / gain[0]) ** 2)
+                alphas[name] = 1.0 - math.exp(-window / tau_from_ac(freqs, bank))
             noise = read_columns(folder / f"{name}_noise.txt", 2)
-            psd = np.interp(freqs, noise[:, 0], noise[:, 1] ** 2)
-            variance = weighted_variance(freqs, psd, np.nan_to_num(weight))
-            if name == "reset":
-                reset_variance = variance
-                print(f"noise: reset leaves {math.sqrt(variance) * 1e6:.1f} uV")
-                continue
-            alpha = 1.0 - math.exp(-window / tau_from_ac(freqs, bank))
-            tap_terms.append((alpha, variance))
-            print(f"noise: {name} alpha {alpha:.4f}, stationary {math.sqrt(variance) * 1e6:.1f} uV")
-        total = combine(reset_variance, tap_terms)
+            variances[name] = (noise[:, 0], noise[:, 1] ** 2)
+        if follower is None:
+            raise NoiseError("the table has no tap")
+        weighted = {}
+        for name, (freqs, psd) in variances.items():
+            weight = np.interp(freqs, follower[0], follower[1])
+            weighted[name] = weighted_variance(freqs, psd, weight)
+
+        # Split off the fast part that the hold state shows, then carry the rest through the frame
+        fast = weighted["hold"]
+        print(f"noise: hold state (select switches) {math.sqrt(fast) * 1e6:.1f} uV")
+        print(f"noise: reset leaves {math.sqrt(weighted['reset']) * 1e6:.1f} uV")
+        tap_terms = []
+        for name, _, tap, _, _ in configs:
+            if tap:
+                tap_terms.append((alphas[name], max(weighted[name] - fast, 0.0)))
+                print(f"noise: {name} alpha {alphas[name]:.4f}, stationary {math.sqrt(weighted[name]) * 1e6:.1f} uV")
+        total = combine(max(weighted["reset"] - fast, 0.0), tap_terms) + fast
     except (NoiseError, ValueError) as error:
         print(f"noise: error: {error}", file=sys.stderr)
         return 1

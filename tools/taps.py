@@ -28,23 +28,34 @@ class Circuit:
     window_s: float = 1.95e-9
     bank_f: float = 7.75e-12
     source_ohm: float = 50.0
-    lsb_ohm: float = 156.6e3
+    lsb_ohm: float = 154.5e3
     extra_ohm: float = 0.0
+    # Branch-node capacitance of bits 0 to 7; it shares its charge with the bank
+    # as the branch closes, before the RC charging starts.
+    branch_f: tuple = (18.8e-15, 14.0e-15, 14.2e-15, 20.5e-15, 36.2e-15, 72.4e-15, 145e-15, 290e-15)
 
-    @property
-    def full_scale_ohm(self):
-        return self.lsb_ohm / CODE_MAX
+    def branch_of_code(self, codes):
+        codes = np.asarray(codes, dtype=int)
+        return sum(((codes >> bit) & 1) * self.branch_f[bit] for bit in range(8))
 
-    def alpha_of_ohm(self, dac_ohm, rc_factor=1.0):
-        tau = rc_factor * self.bank_f * (dac_ohm + self.source_ohm + self.extra_ohm)
-        return 1.0 - np.exp(-self.window_s / tau)
+    def kernel(self, codes, rc_factor=1.0):
+        """Charge-share fraction, RC alpha and time constant of each code."""
+        codes = np.asarray(codes, dtype=int)
+        branch = self.branch_of_code(codes)
+        share = branch / (self.bank_f + branch)
+        with np.errstate(divide="ignore"):
+            ohms = np.where(codes > 0, self.lsb_ohm / np.maximum(codes, 1), np.inf)
+        tau = rc_factor * (self.bank_f + branch) * (ohms + self.source_ohm + self.extra_ohm)
+        charged = np.where(codes > 0, 1.0 - np.exp(-self.window_s / tau), 0.0)
+        return share, charged, tau
 
-    def ohm_of_alpha(self, alpha):
-        return -self.window_s / (self.bank_f * np.log1p(-alpha)) - self.source_ohm - self.extra_ohm
+    def alpha_of_code(self, codes, rc_factor=1.0):
+        share, charged, _ = self.kernel(codes, rc_factor)
+        return 1.0 - (1.0 - share) * (1.0 - charged)
 
     @property
     def alpha_max(self):
-        return float(self.alpha_of_ohm(self.full_scale_ohm))
+        return float(self.alpha_of_code(CODE_MAX))
 
 
 class TableError(ValueError):
@@ -114,15 +125,14 @@ def fit_alphas(weights, alpha_max, steps=60):
 # Conductance and codes
 
 def codes_for_alphas(alphas, circuit=Circuit()):
-    codes = np.zeros(TAPS, dtype=int)
-    on = alphas > 0
-    ohms = circuit.ohm_of_alpha(alphas[on])
-    if not np.all(np.isfinite(ohms)) or np.any(ohms <= 0):
-        raise TableError("a tap needs a resistance below the source")
-    codes[on] = np.rint(circuit.lsb_ohm / ohms)
-    if np.any(codes > CODE_MAX) or np.any(codes < 0):
-        raise TableError(f"codes out of range: {codes.min()} to {codes.max()}")
-    return codes
+    """Nearest code by alpha; series bits make alpha(code) slightly non-monotonic."""
+    alphas = np.asarray(alphas, dtype=float)
+    if not np.all(np.isfinite(alphas)) or np.any(alphas < 0):
+        raise TableError("alphas are not finite and positive")
+    table = circuit.alpha_of_code(np.arange(CODE_MAX + 1))
+    if np.any(alphas > table[-1] * (1 + 1e-9)):
+        raise TableError(f"an alpha of {alphas.max():.4f} is beyond code 255 ({table[-1]:.4f})")
+    return np.array([int(np.argmin(np.abs(table - alpha))) for alpha in alphas])
 
 
 def table_words(codes, signs):
@@ -149,18 +159,15 @@ def response(words, freqs_hz, rc_factor=1.0, circuit=Circuit()):
     codes, signs = decode(words)
     freqs = np.atleast_1d(np.asarray(freqs_hz, dtype=float))
     omega = 2 * np.pi * freqs[:, None]
-    with np.errstate(divide="ignore"):
-        ohms = np.where(codes > 0, circuit.lsb_ohm / np.maximum(codes, 1), np.inf)
-    tau = rc_factor * circuit.bank_f * (ohms + circuit.source_ohm + circuit.extra_ohm)
-    alphas = np.where(codes > 0, 1.0 - np.exp(-circuit.window_s / tau), 0.0)
+    share, charged, tau = circuit.kernel(codes, rc_factor)
+    on = codes > 0
+    alphas = 1.0 - (1.0 - share) * (1.0 - charged)
     later = np.append(np.cumprod((1.0 - alphas)[::-1])[::-1][1:], 1.0)
     times = np.arange(TAPS) * circuit.tap_period_s
-    with np.errstate(invalid="ignore"):
-        kernel = np.where(
-            codes > 0,
-            (np.exp(1j * omega * circuit.window_s) - (1.0 - alphas)) / (1.0 + 1j * omega * np.where(codes > 0, tau, 0.0)),
-            0.0,
-        )
+    tau = np.where(on, tau, 1.0)
+    shared = share * (1.0 - charged)
+    ramp = (np.exp(1j * omega * circuit.window_s) - (1.0 - charged)) / (1.0 + 1j * omega * tau)
+    kernel = np.where(on, shared + ramp, 0.0)
     return np.sum(signs * kernel * np.exp(1j * omega * times) * later, axis=1)
 
 
