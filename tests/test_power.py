@@ -142,12 +142,14 @@ def test_broken_vcd_fails(broken):
 
 def test_activity_is_given_per_clock():
     print("power: OpenSTA script states activity per 2 ns clock")
-    script = power.sta_script("typ.lib", "net.v", {"slot[0]": (5e8, 0.5), "slot[6]": (1e7, 0.25), "load": (0.0, 0.0)},
-                              "power.rpt")
+    activity = {"slot[0]": (5e8, 0.5), "slot[6]": (1e7, 0.25),
+                "rst_n": (0.0, 1.0), "load": (0.0, 0.0), "sdi": (0.0, 0.0), "run": (0.0, 1.0)}
+    script = power.sta_script("typ.lib", "net.v", activity, "power.rpt")
     assert "annotate {slot[0]} 1.000000 0.500000" in script
     assert "annotate {slot[6]} 0.020000 0.250000" in script
     assert "annotate {load}" not in script
-    assert "get_ports {rst_n load sdi run}] -activity 0 -duty 0" in script
+    assert "[get_ports run] -activity 0 -duty 1" in script
+    assert "[get_ports load] -activity 0 -duty 0" in script
 
 
 def test_missing_tool_fails(tmp_path, monkeypatch, capsys):

@@ -270,14 +270,12 @@ def record_activity(folder):
 
 
 def sta_script(liberty, netlist, activity, report):
-    inputs = " ".join(STATIC_INPUTS)
     lines = [
         f"read_liberty {liberty}",
         f"read_verilog {netlist}",
         f"link_design {TOP}",
         f"create_clock -name clk -period {CLOCK_NS} [get_ports clk]",
         f"set_load {OUTPUT_LOAD_PF} [all_outputs]",
-        f"set_power_activity -input_ports [get_ports {{{inputs}}}] -activity 0 -duty 0",
         "set annotated 0",
         "proc annotate {name activity duty} {",
         "    set net [get_nets -quiet $name]",
@@ -288,6 +286,9 @@ def sta_script(liberty, netlist, activity, report):
         "    incr ::annotated",
         "}",
     ]
+    for name in STATIC_INPUTS:
+        lines.append(f"set_power_activity -input_ports [get_ports {name}] -activity 0 -duty {activity[name][1]:.0f}")
+
     # Give transitions per clock, because -density is read per ns, not per second.
     for name, (density, duty) in sorted(activity.items()):
         if name in STATIC_INPUTS or name == "clk":
