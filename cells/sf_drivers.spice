@@ -1,191 +1,186 @@
-* screenfilter gated switch drivers
+* Gated switch drivers
 .subckt sf_drivers TAP RST TH7 TH6 TH5 TH4 TH3 TH2 TH1 TH0 CR7 CR6 CR5 CR4 CR3 CR2 CR1 CR0 GT7 GT6 GT5 GT4 GT3 GT2 GT1 GT0 GX7 GX6 GX5 GX4 GX3 GX2 GX1 GX0 GR VDDA VSS
 
-* buffer TAP for the 16 NANDs
-* About 6 fF at the pin, then fanout 5 into 106 fF of NAND inputs and the spine.
-XMTA1N tapb TAP VSS VSS sg13_lv_nmos w=1.24u l=0.13u ng=1 as=0.4216p ad=0.4216p ps=3.16u pd=3.16u
-XMTA1P tapb TAP VDDA VDDA sg13_lv_pmos w=1.86u l=0.13u ng=1 as=0.6324p ad=0.6324p ps=4.4u pd=4.4u
-XMTA2N tapl tapb VSS VSS sg13_lv_nmos w=5.60u l=0.13u ng=3 as=1.344p ad=1.344p ps=8.907u pd=8.907u
-XMTA2P tapl tapb VDDA VDDA sg13_lv_pmos w=8.40u l=0.13u ng=4 as=2.226p ad=1.596p ps=14.72u pd=9.92u
-* estimate: TAP spine along both driver columns
-CTAPW tapl VSS 40f
-* estimate: buffer internal node
-CTAPB tapb VSS 1.5f
+* TAP buffer
+XMTA1N tapb TAP VSS VSS sg13_lv_nmos w=5.35u l=0.13u ng=3 as=1.284p ad=1.284p ps=8.573u pd=8.573u  ; fanout 4.0 from the pin
+XMTA1P tapb TAP VDDA VDDA sg13_lv_pmos w=10.70u l=0.13u ng=5 as=2.354p ad=2.354p ps=15.04u pd=15.04u
+XMTA2N tapl tapb VSS VSS sg13_lv_nmos w=21.40u l=0.13u ng=9 as=4.423p ad=4.423p ps=27.5u pd=27.5u  ; 308 fF of NAND inputs and spine
+XMTA2P tapl tapb VDDA VDDA sg13_lv_pmos w=42.80u l=0.13u ng=18 as=8.845p ad=8.132p ps=55u pd=49.64u
+CTAPW tapl VSS 40f  ; estimate: TAP spine along both driver columns
+CTAPB tapb VSS 2f  ; estimate
 
-* buffer RST to the reset line
-* GR carries three 10 um reset switches and its route, about 73 fF, at fanout 4.5
-XMRS1N rstb RST VSS VSS sg13_lv_nmos w=0.88u l=0.13u ng=1 as=0.2992p ad=0.2992p ps=2.44u pd=2.44u
-XMRS1P rstb RST VDDA VDDA sg13_lv_pmos w=1.32u l=0.13u ng=1 as=0.4488p ad=0.4488p ps=3.32u pd=3.32u
-XMRS2N GR rstb VSS VSS sg13_lv_nmos w=3.24u l=0.13u ng=2 as=1.102p ad=0.6156p ps=7.84u pd=4u
-XMRS2P GR rstb VDDA VDDA sg13_lv_pmos w=4.86u l=0.13u ng=2 as=1.652p ad=0.9234p ps=11.08u pd=5.62u
-* estimate: buffer internal node
-CRSB rstb VSS 1.5f
+* reset line
+XMRS1N rstb RST VSS VSS sg13_lv_nmos w=5.32u l=0.13u ng=3 as=1.277p ad=1.277p ps=8.533u pd=8.533u
+XMRS1P rstb RST VDDA VDDA sg13_lv_pmos w=10.63u l=0.13u ng=5 as=2.339p ad=2.339p ps=14.96u pd=14.96u
+XMRS2N GR rstb VSS VSS sg13_lv_nmos w=21.26u l=0.13u ng=9 as=4.394p ad=4.394p ps=27.34u pd=27.34u  ; about 306 fF of reset switches and route
+XMRS2P GR rstb VDDA VDDA sg13_lv_pmos w=42.53u l=0.13u ng=18 as=8.79p ad=8.081p ps=54.7u pd=49.37u
+CRSB rstb VSS 2f  ; estimate
+CGRW GR VSS 40f  ; estimate: route to the bank's reset switches
 
 * gate lines
-* Every line is NAND2 then one inverter, at fanout 4 and 3.5 into its own load.
-* Each line is trimmed apart: last-stage P and N set its rise and fall times, and the
-* NAND's N to P ratio sets its on-time, so the conduction windows of all 16 lines
-* agree at slow_cold, tt and fast_hot although small lines carry mostly wire and
-* large lines mostly switch gates, whose capacitance moves with the corner.
+* The last inverter of each line drives its load at a constant fanout. Its P and N
+* and the NAND skew are trimmed per line so rise, fall and conduction windows match at
+* slow_cold, tt and fast_hot, because the small lines carry mostly wire and the large
+* ones mostly switch gates, whose capacitance moves with the corner.
 
-* through bit 7, about 167 fF
-XMGT7A gt7b tapl VDDA VDDA sg13_lv_pmos w=3.53u l=0.13u ng=1 as=1.2p ad=1.2p ps=7.74u pd=7.74u
-XMGT7B gt7b TH7 VDDA VDDA sg13_lv_pmos w=3.53u l=0.13u ng=1 as=1.2p ad=1.2p ps=7.74u pd=7.74u
-XMGT7C gt7b tapl gt7m VSS sg13_lv_nmos w=4.08u l=0.13u ng=2 as=1.387p ad=0.7752p ps=9.52u pd=4.84u
-XMGT7D gt7m TH7 VSS VSS sg13_lv_nmos w=4.08u l=0.13u ng=2 as=1.387p ad=0.7752p ps=9.52u pd=4.84u
-XMGT7E GT7 gt7b VSS VSS sg13_lv_nmos w=8.64u l=0.13u ng=4 as=2.29p ad=1.642p ps=15.08u pd=10.16u
-XMGT7F GT7 gt7b VDDA VDDA sg13_lv_pmos w=13.95u l=0.13u ng=7 as=2.949p ad=2.949p ps=18.9u pd=18.9u
-* estimate: NAND output wire
-CGT7W gt7b VSS 1.5f
+* GT7, about 475 fF
+XMGT7A gt7b tapl VDDA VDDA sg13_lv_pmos w=21.77u l=0.13u ng=9 as=4.499p ad=4.499p ps=27.91u pd=27.91u
+XMGT7B gt7b TH7 VDDA VDDA sg13_lv_pmos w=21.77u l=0.13u ng=9 as=4.499p ad=4.499p ps=27.91u pd=27.91u
+XMGT7C gt7b tapl gt7m VSS sg13_lv_nmos w=21.77u l=0.13u ng=9 as=4.499p ad=4.499p ps=27.91u pd=27.91u
+XMGT7D gt7m TH7 VSS VSS sg13_lv_nmos w=21.77u l=0.13u ng=9 as=4.499p ad=4.499p ps=27.91u pd=27.91u
+XMGT7E GT7 gt7b VSS VSS sg13_lv_nmos w=37.68u l=0.13u ng=16 as=7.866p ad=7.159p ps=49.07u pd=43.76u
+XMGT7F GT7 gt7b VDDA VDDA sg13_lv_pmos w=75.37u l=0.13u ng=31 as=14.68p ad=14.68p ps=89.88u pd=89.88u
+CGT7B gt7b VSS 1.5f  ; estimate
+CGT7W GT7 VSS 30f  ; estimate: route to the DAC
 
-* through bit 6, about 99 fF
-XMGT6A gt6b tapl VDDA VDDA sg13_lv_pmos w=2.21u l=0.13u ng=1 as=0.7514p ad=0.7514p ps=5.1u pd=5.1u
-XMGT6B gt6b TH6 VDDA VDDA sg13_lv_pmos w=2.21u l=0.13u ng=1 as=0.7514p ad=0.7514p ps=5.1u pd=5.1u
-XMGT6C gt6b tapl gt6m VSS sg13_lv_nmos w=2.55u l=0.13u ng=1 as=0.867p ad=0.867p ps=5.78u pd=5.78u
-XMGT6D gt6m TH6 VSS VSS sg13_lv_nmos w=2.55u l=0.13u ng=1 as=0.867p ad=0.867p ps=5.78u pd=5.78u
-XMGT6E GT6 gt6b VSS VSS sg13_lv_nmos w=5.27u l=0.13u ng=3 as=1.265p ad=1.265p ps=8.467u pd=8.467u
-XMGT6F GT6 gt6b VDDA VDDA sg13_lv_pmos w=8.29u l=0.13u ng=4 as=2.197p ad=1.575p ps=14.55u pd=9.81u
-* estimate: NAND output wire
-CGT6W gt6b VSS 1.5f
+* GT6, about 257 fF
+XMGT6A gt6b tapl VDDA VDDA sg13_lv_pmos w=11.91u l=0.13u ng=5 as=2.62p ad=2.62p ps=16.49u pd=16.49u
+XMGT6B gt6b TH6 VDDA VDDA sg13_lv_pmos w=11.91u l=0.13u ng=5 as=2.62p ad=2.62p ps=16.49u pd=16.49u
+XMGT6C gt6b tapl gt6m VSS sg13_lv_nmos w=11.91u l=0.13u ng=5 as=2.62p ad=2.62p ps=16.49u pd=16.49u
+XMGT6D gt6m TH6 VSS VSS sg13_lv_nmos w=11.91u l=0.13u ng=5 as=2.62p ad=2.62p ps=16.49u pd=16.49u
+XMGT6E GT6 gt6b VSS VSS sg13_lv_nmos w=20.43u l=0.13u ng=9 as=4.222p ad=4.222p ps=26.42u pd=26.42u
+XMGT6F GT6 gt6b VDDA VDDA sg13_lv_pmos w=40.86u l=0.13u ng=17 as=8.124p ad=8.124p ps=50.02u pd=50.02u
+CGT6B gt6b VSS 1.5f  ; estimate
+CGT6W GT6 VSS 30f  ; estimate: route to the DAC
 
-* through bit 5, about 64 fF
-XMGT5A gt5b tapl VDDA VDDA sg13_lv_pmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
-XMGT5B gt5b TH5 VDDA VDDA sg13_lv_pmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
-XMGT5C gt5b tapl gt5m VSS sg13_lv_nmos w=1.84u l=0.13u ng=1 as=0.6256p ad=0.6256p ps=4.36u pd=4.36u
-XMGT5D gt5m TH5 VSS VSS sg13_lv_nmos w=1.84u l=0.13u ng=1 as=0.6256p ad=0.6256p ps=4.36u pd=4.36u
-XMGT5E GT5 gt5b VSS VSS sg13_lv_nmos w=3.55u l=0.13u ng=2 as=1.207p ad=0.6745p ps=8.46u pd=4.31u
-XMGT5F GT5 gt5b VDDA VDDA sg13_lv_pmos w=5.40u l=0.13u ng=3 as=1.296p ad=1.296p ps=8.64u pd=8.64u
-* estimate: NAND output wire
-CGT5W gt5b VSS 1.5f
+* GT5, about 149 fF
+XMGT5A gt5b tapl VDDA VDDA sg13_lv_pmos w=6.98u l=0.13u ng=3 as=1.675p ad=1.675p ps=10.75u pd=10.75u
+XMGT5B gt5b TH5 VDDA VDDA sg13_lv_pmos w=6.98u l=0.13u ng=3 as=1.675p ad=1.675p ps=10.75u pd=10.75u
+XMGT5C gt5b tapl gt5m VSS sg13_lv_nmos w=6.98u l=0.13u ng=3 as=1.675p ad=1.675p ps=10.75u pd=10.75u
+XMGT5D gt5m TH5 VSS VSS sg13_lv_nmos w=6.98u l=0.13u ng=3 as=1.675p ad=1.675p ps=10.75u pd=10.75u
+XMGT5E GT5 gt5b VSS VSS sg13_lv_nmos w=11.80u l=0.13u ng=5 as=2.596p ad=2.596p ps=16.36u pd=16.36u
+XMGT5F GT5 gt5b VDDA VDDA sg13_lv_pmos w=23.60u l=0.13u ng=10 as=5.192p ad=4.484p ps=32.72u pd=27.4u
+CGT5B gt5b VSS 1.5f  ; estimate
+CGT5W GT5 VSS 30f  ; estimate: route to the DAC
 
-* through bit 4, about 47 fF
-XMGT4A gt4b tapl VDDA VDDA sg13_lv_pmos w=1.11u l=0.13u ng=1 as=0.3774p ad=0.3774p ps=2.9u pd=2.9u
-XMGT4B gt4b TH4 VDDA VDDA sg13_lv_pmos w=1.11u l=0.13u ng=1 as=0.3774p ad=0.3774p ps=2.9u pd=2.9u
-XMGT4C gt4b tapl gt4m VSS sg13_lv_nmos w=1.48u l=0.13u ng=1 as=0.5032p ad=0.5032p ps=3.64u pd=3.64u
-XMGT4D gt4m TH4 VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=1 as=0.5032p ad=0.5032p ps=3.64u pd=3.64u
-XMGT4E GT4 gt4b VSS VSS sg13_lv_nmos w=2.65u l=0.13u ng=1 as=0.901p ad=0.901p ps=5.98u pd=5.98u
-XMGT4F GT4 gt4b VDDA VDDA sg13_lv_pmos w=4.06u l=0.13u ng=2 as=1.38p ad=0.7714p ps=9.48u pd=4.82u
-* estimate: NAND output wire
-CGT4W gt4b VSS 1.5f
+* GT4, about 94 fF
+XMGT4A gt4b tapl VDDA VDDA sg13_lv_pmos w=4.51u l=0.13u ng=2 as=1.533p ad=0.8569p ps=10.38u pd=5.27u
+XMGT4B gt4b TH4 VDDA VDDA sg13_lv_pmos w=4.51u l=0.13u ng=2 as=1.533p ad=0.8569p ps=10.38u pd=5.27u
+XMGT4C gt4b tapl gt4m VSS sg13_lv_nmos w=4.51u l=0.13u ng=2 as=1.533p ad=0.8569p ps=10.38u pd=5.27u
+XMGT4D gt4m TH4 VSS VSS sg13_lv_nmos w=4.51u l=0.13u ng=2 as=1.533p ad=0.8569p ps=10.38u pd=5.27u
+XMGT4E GT4 gt4b VSS VSS sg13_lv_nmos w=7.48u l=0.13u ng=3 as=1.795p ad=1.795p ps=11.41u pd=11.41u
+XMGT4F GT4 gt4b VDDA VDDA sg13_lv_pmos w=14.97u l=0.13u ng=6 as=3.593p ad=2.844p ps=22.84u pd=17.25u
+CGT4B gt4b VSS 1.5f  ; estimate
+CGT4W GT4 VSS 30f  ; estimate: route to the DAC
 
-* through bit 3, about 39 fF
-XMGT3A gt3b tapl VDDA VDDA sg13_lv_pmos w=0.91u l=0.13u ng=1 as=0.3094p ad=0.3094p ps=2.5u pd=2.5u
-XMGT3B gt3b TH3 VDDA VDDA sg13_lv_pmos w=0.91u l=0.13u ng=1 as=0.3094p ad=0.3094p ps=2.5u pd=2.5u
-XMGT3C gt3b tapl gt3m VSS sg13_lv_nmos w=1.29u l=0.13u ng=1 as=0.4386p ad=0.4386p ps=3.26u pd=3.26u
-XMGT3D gt3m TH3 VSS VSS sg13_lv_nmos w=1.29u l=0.13u ng=1 as=0.4386p ad=0.4386p ps=3.26u pd=3.26u
-XMGT3E GT3 gt3b VSS VSS sg13_lv_nmos w=2.23u l=0.13u ng=1 as=0.7582p ad=0.7582p ps=5.14u pd=5.14u
-XMGT3F GT3 gt3b VDDA VDDA sg13_lv_pmos w=3.28u l=0.13u ng=2 as=1.115p ad=0.6232p ps=7.92u pd=4.04u
-* estimate: NAND output wire
-CGT3W gt3b VSS 1.5f
+* GT3, about 68 fF
+XMGT3A gt3b tapl VDDA VDDA sg13_lv_pmos w=3.31u l=0.13u ng=2 as=1.125p ad=0.6289p ps=7.98u pd=4.07u
+XMGT3B gt3b TH3 VDDA VDDA sg13_lv_pmos w=3.31u l=0.13u ng=2 as=1.125p ad=0.6289p ps=7.98u pd=4.07u
+XMGT3C gt3b tapl gt3m VSS sg13_lv_nmos w=3.31u l=0.13u ng=2 as=1.125p ad=0.6289p ps=7.98u pd=4.07u
+XMGT3D gt3m TH3 VSS VSS sg13_lv_nmos w=3.31u l=0.13u ng=2 as=1.125p ad=0.6289p ps=7.98u pd=4.07u
+XMGT3E GT3 gt3b VSS VSS sg13_lv_nmos w=5.38u l=0.13u ng=3 as=1.291p ad=1.291p ps=8.613u pd=8.613u
+XMGT3F GT3 gt3b VDDA VDDA sg13_lv_pmos w=10.76u l=0.13u ng=5 as=2.367p ad=2.367p ps=15.11u pd=15.11u
+CGT3B gt3b VSS 1.5f  ; estimate
+CGT3W GT3 VSS 30f  ; estimate: route to the DAC
 
-* through bit 2, about 34 fF
-XMGT2A gt2b tapl VDDA VDDA sg13_lv_pmos w=0.88u l=0.13u ng=1 as=0.2992p ad=0.2992p ps=2.44u pd=2.44u
-XMGT2B gt2b TH2 VDDA VDDA sg13_lv_pmos w=0.88u l=0.13u ng=1 as=0.2992p ad=0.2992p ps=2.44u pd=2.44u
-XMGT2C gt2b tapl gt2m VSS sg13_lv_nmos w=1.26u l=0.13u ng=1 as=0.4284p ad=0.4284p ps=3.2u pd=3.2u
-XMGT2D gt2m TH2 VSS VSS sg13_lv_nmos w=1.26u l=0.13u ng=1 as=0.4284p ad=0.4284p ps=3.2u pd=3.2u
-XMGT2E GT2 gt2b VSS VSS sg13_lv_nmos w=2.08u l=0.13u ng=1 as=0.7072p ad=0.7072p ps=4.84u pd=4.84u
-XMGT2F GT2 gt2b VDDA VDDA sg13_lv_pmos w=3.02u l=0.13u ng=2 as=1.027p ad=0.5738p ps=7.4u pd=3.78u
-* estimate: NAND output wire
-CGT2W gt2b VSS 1.5f
+* GT2, about 55 fF
+XMGT2A gt2b tapl VDDA VDDA sg13_lv_pmos w=2.71u l=0.13u ng=2 as=0.9214p ad=0.5149p ps=6.78u pd=3.47u
+XMGT2B gt2b TH2 VDDA VDDA sg13_lv_pmos w=2.71u l=0.13u ng=2 as=0.9214p ad=0.5149p ps=6.78u pd=3.47u
+XMGT2C gt2b tapl gt2m VSS sg13_lv_nmos w=2.71u l=0.13u ng=2 as=0.9214p ad=0.5149p ps=6.78u pd=3.47u
+XMGT2D gt2m TH2 VSS VSS sg13_lv_nmos w=2.71u l=0.13u ng=2 as=0.9214p ad=0.5149p ps=6.78u pd=3.47u
+XMGT2E GT2 gt2b VSS VSS sg13_lv_nmos w=4.33u l=0.13u ng=2 as=1.472p ad=0.8227p ps=10.02u pd=5.09u
+XMGT2F GT2 gt2b VDDA VDDA sg13_lv_pmos w=8.67u l=0.13u ng=4 as=2.298p ad=1.647p ps=15.12u pd=10.19u
+CGT2B gt2b VSS 1.5f  ; estimate
+CGT2W GT2 VSS 30f  ; estimate: route to the DAC
 
-* through bit 1, about 32 fF
-XMGT1A gt1b tapl VDDA VDDA sg13_lv_pmos w=0.83u l=0.13u ng=1 as=0.2822p ad=0.2822p ps=2.34u pd=2.34u
-XMGT1B gt1b TH1 VDDA VDDA sg13_lv_pmos w=0.83u l=0.13u ng=1 as=0.2822p ad=0.2822p ps=2.34u pd=2.34u
-XMGT1C gt1b tapl gt1m VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMGT1D gt1m TH1 VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMGT1E GT1 gt1b VSS VSS sg13_lv_nmos w=1.96u l=0.13u ng=1 as=0.6664p ad=0.6664p ps=4.6u pd=4.6u
-XMGT1F GT1 gt1b VDDA VDDA sg13_lv_pmos w=2.82u l=0.13u ng=1 as=0.9588p ad=0.9588p ps=6.32u pd=6.32u
-* estimate: NAND output wire
-CGT1W gt1b VSS 1.5f
+* GT1, about 48 fF
+XMGT1A gt1b tapl VDDA VDDA sg13_lv_pmos w=2.41u l=0.13u ng=1 as=0.8194p ad=0.8194p ps=5.5u pd=5.5u
+XMGT1B gt1b TH1 VDDA VDDA sg13_lv_pmos w=2.41u l=0.13u ng=1 as=0.8194p ad=0.8194p ps=5.5u pd=5.5u
+XMGT1C gt1b tapl gt1m VSS sg13_lv_nmos w=2.41u l=0.13u ng=1 as=0.8194p ad=0.8194p ps=5.5u pd=5.5u
+XMGT1D gt1m TH1 VSS VSS sg13_lv_nmos w=2.41u l=0.13u ng=1 as=0.8194p ad=0.8194p ps=5.5u pd=5.5u
+XMGT1E GT1 gt1b VSS VSS sg13_lv_nmos w=3.80u l=0.13u ng=2 as=1.292p ad=0.722p ps=8.96u pd=4.56u
+XMGT1F GT1 gt1b VDDA VDDA sg13_lv_pmos w=7.60u l=0.13u ng=4 as=2.014p ad=1.444p ps=13.52u pd=9.12u
+CGT1B gt1b VSS 1.5f  ; estimate
+CGT1W GT1 VSS 30f  ; estimate: route to the DAC
 
-* through bit 0, about 31 fF
-XMGT0A gt0b tapl VDDA VDDA sg13_lv_pmos w=0.81u l=0.13u ng=1 as=0.2754p ad=0.2754p ps=2.3u pd=2.3u
-XMGT0B gt0b TH0 VDDA VDDA sg13_lv_pmos w=0.81u l=0.13u ng=1 as=0.2754p ad=0.2754p ps=2.3u pd=2.3u
-XMGT0C gt0b tapl gt0m VSS sg13_lv_nmos w=1.19u l=0.13u ng=1 as=0.4046p ad=0.4046p ps=3.06u pd=3.06u
-XMGT0D gt0m TH0 VSS VSS sg13_lv_nmos w=1.19u l=0.13u ng=1 as=0.4046p ad=0.4046p ps=3.06u pd=3.06u
-XMGT0E GT0 gt0b VSS VSS sg13_lv_nmos w=1.92u l=0.13u ng=1 as=0.6528p ad=0.6528p ps=4.52u pd=4.52u
-XMGT0F GT0 gt0b VDDA VDDA sg13_lv_pmos w=2.72u l=0.13u ng=1 as=0.9248p ad=0.9248p ps=6.12u pd=6.12u
-* estimate: NAND output wire
-CGT0W gt0b VSS 1.5f
+* GT0, about 45 fF
+XMGT0A gt0b tapl VDDA VDDA sg13_lv_pmos w=2.26u l=0.13u ng=1 as=0.7684p ad=0.7684p ps=5.2u pd=5.2u
+XMGT0B gt0b TH0 VDDA VDDA sg13_lv_pmos w=2.26u l=0.13u ng=1 as=0.7684p ad=0.7684p ps=5.2u pd=5.2u
+XMGT0C gt0b tapl gt0m VSS sg13_lv_nmos w=2.26u l=0.13u ng=1 as=0.7684p ad=0.7684p ps=5.2u pd=5.2u
+XMGT0D gt0m TH0 VSS VSS sg13_lv_nmos w=2.26u l=0.13u ng=1 as=0.7684p ad=0.7684p ps=5.2u pd=5.2u
+XMGT0E GT0 gt0b VSS VSS sg13_lv_nmos w=3.54u l=0.13u ng=2 as=1.204p ad=0.6726p ps=8.44u pd=4.3u
+XMGT0F GT0 gt0b VDDA VDDA sg13_lv_pmos w=7.08u l=0.13u ng=3 as=1.699p ad=1.699p ps=10.88u pd=10.88u
+CGT0B gt0b VSS 1.5f  ; estimate
+CGT0W GT0 VSS 30f  ; estimate: route to the DAC
 
-* cross bit 7, about 167 fF
-XMGX7A gx7b tapl VDDA VDDA sg13_lv_pmos w=3.53u l=0.13u ng=1 as=1.2p ad=1.2p ps=7.74u pd=7.74u
-XMGX7B gx7b CR7 VDDA VDDA sg13_lv_pmos w=3.53u l=0.13u ng=1 as=1.2p ad=1.2p ps=7.74u pd=7.74u
-XMGX7C gx7b tapl gx7m VSS sg13_lv_nmos w=4.08u l=0.13u ng=2 as=1.387p ad=0.7752p ps=9.52u pd=4.84u
-XMGX7D gx7m CR7 VSS VSS sg13_lv_nmos w=4.08u l=0.13u ng=2 as=1.387p ad=0.7752p ps=9.52u pd=4.84u
-XMGX7E GX7 gx7b VSS VSS sg13_lv_nmos w=8.64u l=0.13u ng=4 as=2.29p ad=1.642p ps=15.08u pd=10.16u
-XMGX7F GX7 gx7b VDDA VDDA sg13_lv_pmos w=13.95u l=0.13u ng=7 as=2.949p ad=2.949p ps=18.9u pd=18.9u
-* estimate: NAND output wire
-CGX7W gx7b VSS 1.5f
+* GX7, about 475 fF
+XMGX7A gx7b tapl VDDA VDDA sg13_lv_pmos w=21.77u l=0.13u ng=9 as=4.499p ad=4.499p ps=27.91u pd=27.91u
+XMGX7B gx7b CR7 VDDA VDDA sg13_lv_pmos w=21.77u l=0.13u ng=9 as=4.499p ad=4.499p ps=27.91u pd=27.91u
+XMGX7C gx7b tapl gx7m VSS sg13_lv_nmos w=21.77u l=0.13u ng=9 as=4.499p ad=4.499p ps=27.91u pd=27.91u
+XMGX7D gx7m CR7 VSS VSS sg13_lv_nmos w=21.77u l=0.13u ng=9 as=4.499p ad=4.499p ps=27.91u pd=27.91u
+XMGX7E GX7 gx7b VSS VSS sg13_lv_nmos w=37.68u l=0.13u ng=16 as=7.866p ad=7.159p ps=49.07u pd=43.76u
+XMGX7F GX7 gx7b VDDA VDDA sg13_lv_pmos w=75.37u l=0.13u ng=31 as=14.68p ad=14.68p ps=89.88u pd=89.88u
+CGX7B gx7b VSS 1.5f  ; estimate
+CGX7W GX7 VSS 30f  ; estimate: route to the DAC
 
-* cross bit 6, about 99 fF
-XMGX6A gx6b tapl VDDA VDDA sg13_lv_pmos w=2.21u l=0.13u ng=1 as=0.7514p ad=0.7514p ps=5.1u pd=5.1u
-XMGX6B gx6b CR6 VDDA VDDA sg13_lv_pmos w=2.21u l=0.13u ng=1 as=0.7514p ad=0.7514p ps=5.1u pd=5.1u
-XMGX6C gx6b tapl gx6m VSS sg13_lv_nmos w=2.55u l=0.13u ng=1 as=0.867p ad=0.867p ps=5.78u pd=5.78u
-XMGX6D gx6m CR6 VSS VSS sg13_lv_nmos w=2.55u l=0.13u ng=1 as=0.867p ad=0.867p ps=5.78u pd=5.78u
-XMGX6E GX6 gx6b VSS VSS sg13_lv_nmos w=5.27u l=0.13u ng=3 as=1.265p ad=1.265p ps=8.467u pd=8.467u
-XMGX6F GX6 gx6b VDDA VDDA sg13_lv_pmos w=8.29u l=0.13u ng=4 as=2.197p ad=1.575p ps=14.55u pd=9.81u
-* estimate: NAND output wire
-CGX6W gx6b VSS 1.5f
+* GX6, about 257 fF
+XMGX6A gx6b tapl VDDA VDDA sg13_lv_pmos w=11.91u l=0.13u ng=5 as=2.62p ad=2.62p ps=16.49u pd=16.49u
+XMGX6B gx6b CR6 VDDA VDDA sg13_lv_pmos w=11.91u l=0.13u ng=5 as=2.62p ad=2.62p ps=16.49u pd=16.49u
+XMGX6C gx6b tapl gx6m VSS sg13_lv_nmos w=11.91u l=0.13u ng=5 as=2.62p ad=2.62p ps=16.49u pd=16.49u
+XMGX6D gx6m CR6 VSS VSS sg13_lv_nmos w=11.91u l=0.13u ng=5 as=2.62p ad=2.62p ps=16.49u pd=16.49u
+XMGX6E GX6 gx6b VSS VSS sg13_lv_nmos w=20.43u l=0.13u ng=9 as=4.222p ad=4.222p ps=26.42u pd=26.42u
+XMGX6F GX6 gx6b VDDA VDDA sg13_lv_pmos w=40.86u l=0.13u ng=17 as=8.124p ad=8.124p ps=50.02u pd=50.02u
+CGX6B gx6b VSS 1.5f  ; estimate
+CGX6W GX6 VSS 30f  ; estimate: route to the DAC
 
-* cross bit 5, about 64 fF
-XMGX5A gx5b tapl VDDA VDDA sg13_lv_pmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
-XMGX5B gx5b CR5 VDDA VDDA sg13_lv_pmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
-XMGX5C gx5b tapl gx5m VSS sg13_lv_nmos w=1.84u l=0.13u ng=1 as=0.6256p ad=0.6256p ps=4.36u pd=4.36u
-XMGX5D gx5m CR5 VSS VSS sg13_lv_nmos w=1.84u l=0.13u ng=1 as=0.6256p ad=0.6256p ps=4.36u pd=4.36u
-XMGX5E GX5 gx5b VSS VSS sg13_lv_nmos w=3.55u l=0.13u ng=2 as=1.207p ad=0.6745p ps=8.46u pd=4.31u
-XMGX5F GX5 gx5b VDDA VDDA sg13_lv_pmos w=5.40u l=0.13u ng=3 as=1.296p ad=1.296p ps=8.64u pd=8.64u
-* estimate: NAND output wire
-CGX5W gx5b VSS 1.5f
+* GX5, about 149 fF
+XMGX5A gx5b tapl VDDA VDDA sg13_lv_pmos w=6.98u l=0.13u ng=3 as=1.675p ad=1.675p ps=10.75u pd=10.75u
+XMGX5B gx5b CR5 VDDA VDDA sg13_lv_pmos w=6.98u l=0.13u ng=3 as=1.675p ad=1.675p ps=10.75u pd=10.75u
+XMGX5C gx5b tapl gx5m VSS sg13_lv_nmos w=6.98u l=0.13u ng=3 as=1.675p ad=1.675p ps=10.75u pd=10.75u
+XMGX5D gx5m CR5 VSS VSS sg13_lv_nmos w=6.98u l=0.13u ng=3 as=1.675p ad=1.675p ps=10.75u pd=10.75u
+XMGX5E GX5 gx5b VSS VSS sg13_lv_nmos w=11.80u l=0.13u ng=5 as=2.596p ad=2.596p ps=16.36u pd=16.36u
+XMGX5F GX5 gx5b VDDA VDDA sg13_lv_pmos w=23.60u l=0.13u ng=10 as=5.192p ad=4.484p ps=32.72u pd=27.4u
+CGX5B gx5b VSS 1.5f  ; estimate
+CGX5W GX5 VSS 30f  ; estimate: route to the DAC
 
-* cross bit 4, about 47 fF
-XMGX4A gx4b tapl VDDA VDDA sg13_lv_pmos w=1.11u l=0.13u ng=1 as=0.3774p ad=0.3774p ps=2.9u pd=2.9u
-XMGX4B gx4b CR4 VDDA VDDA sg13_lv_pmos w=1.11u l=0.13u ng=1 as=0.3774p ad=0.3774p ps=2.9u pd=2.9u
-XMGX4C gx4b tapl gx4m VSS sg13_lv_nmos w=1.48u l=0.13u ng=1 as=0.5032p ad=0.5032p ps=3.64u pd=3.64u
-XMGX4D gx4m CR4 VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=1 as=0.5032p ad=0.5032p ps=3.64u pd=3.64u
-XMGX4E GX4 gx4b VSS VSS sg13_lv_nmos w=2.65u l=0.13u ng=1 as=0.901p ad=0.901p ps=5.98u pd=5.98u
-XMGX4F GX4 gx4b VDDA VDDA sg13_lv_pmos w=4.06u l=0.13u ng=2 as=1.38p ad=0.7714p ps=9.48u pd=4.82u
-* estimate: NAND output wire
-CGX4W gx4b VSS 1.5f
+* GX4, about 94 fF
+XMGX4A gx4b tapl VDDA VDDA sg13_lv_pmos w=4.51u l=0.13u ng=2 as=1.533p ad=0.8569p ps=10.38u pd=5.27u
+XMGX4B gx4b CR4 VDDA VDDA sg13_lv_pmos w=4.51u l=0.13u ng=2 as=1.533p ad=0.8569p ps=10.38u pd=5.27u
+XMGX4C gx4b tapl gx4m VSS sg13_lv_nmos w=4.51u l=0.13u ng=2 as=1.533p ad=0.8569p ps=10.38u pd=5.27u
+XMGX4D gx4m CR4 VSS VSS sg13_lv_nmos w=4.51u l=0.13u ng=2 as=1.533p ad=0.8569p ps=10.38u pd=5.27u
+XMGX4E GX4 gx4b VSS VSS sg13_lv_nmos w=7.48u l=0.13u ng=3 as=1.795p ad=1.795p ps=11.41u pd=11.41u
+XMGX4F GX4 gx4b VDDA VDDA sg13_lv_pmos w=14.97u l=0.13u ng=6 as=3.593p ad=2.844p ps=22.84u pd=17.25u
+CGX4B gx4b VSS 1.5f  ; estimate
+CGX4W GX4 VSS 30f  ; estimate: route to the DAC
 
-* cross bit 3, about 39 fF
-XMGX3A gx3b tapl VDDA VDDA sg13_lv_pmos w=0.91u l=0.13u ng=1 as=0.3094p ad=0.3094p ps=2.5u pd=2.5u
-XMGX3B gx3b CR3 VDDA VDDA sg13_lv_pmos w=0.91u l=0.13u ng=1 as=0.3094p ad=0.3094p ps=2.5u pd=2.5u
-XMGX3C gx3b tapl gx3m VSS sg13_lv_nmos w=1.29u l=0.13u ng=1 as=0.4386p ad=0.4386p ps=3.26u pd=3.26u
-XMGX3D gx3m CR3 VSS VSS sg13_lv_nmos w=1.29u l=0.13u ng=1 as=0.4386p ad=0.4386p ps=3.26u pd=3.26u
-XMGX3E GX3 gx3b VSS VSS sg13_lv_nmos w=2.23u l=0.13u ng=1 as=0.7582p ad=0.7582p ps=5.14u pd=5.14u
-XMGX3F GX3 gx3b VDDA VDDA sg13_lv_pmos w=3.28u l=0.13u ng=2 as=1.115p ad=0.6232p ps=7.92u pd=4.04u
-* estimate: NAND output wire
-CGX3W gx3b VSS 1.5f
+* GX3, about 68 fF
+XMGX3A gx3b tapl VDDA VDDA sg13_lv_pmos w=3.31u l=0.13u ng=2 as=1.125p ad=0.6289p ps=7.98u pd=4.07u
+XMGX3B gx3b CR3 VDDA VDDA sg13_lv_pmos w=3.31u l=0.13u ng=2 as=1.125p ad=0.6289p ps=7.98u pd=4.07u
+XMGX3C gx3b tapl gx3m VSS sg13_lv_nmos w=3.31u l=0.13u ng=2 as=1.125p ad=0.6289p ps=7.98u pd=4.07u
+XMGX3D gx3m CR3 VSS VSS sg13_lv_nmos w=3.31u l=0.13u ng=2 as=1.125p ad=0.6289p ps=7.98u pd=4.07u
+XMGX3E GX3 gx3b VSS VSS sg13_lv_nmos w=5.38u l=0.13u ng=3 as=1.291p ad=1.291p ps=8.613u pd=8.613u
+XMGX3F GX3 gx3b VDDA VDDA sg13_lv_pmos w=10.76u l=0.13u ng=5 as=2.367p ad=2.367p ps=15.11u pd=15.11u
+CGX3B gx3b VSS 1.5f  ; estimate
+CGX3W GX3 VSS 30f  ; estimate: route to the DAC
 
-* cross bit 2, about 34 fF
-XMGX2A gx2b tapl VDDA VDDA sg13_lv_pmos w=0.88u l=0.13u ng=1 as=0.2992p ad=0.2992p ps=2.44u pd=2.44u
-XMGX2B gx2b CR2 VDDA VDDA sg13_lv_pmos w=0.88u l=0.13u ng=1 as=0.2992p ad=0.2992p ps=2.44u pd=2.44u
-XMGX2C gx2b tapl gx2m VSS sg13_lv_nmos w=1.26u l=0.13u ng=1 as=0.4284p ad=0.4284p ps=3.2u pd=3.2u
-XMGX2D gx2m CR2 VSS VSS sg13_lv_nmos w=1.26u l=0.13u ng=1 as=0.4284p ad=0.4284p ps=3.2u pd=3.2u
-XMGX2E GX2 gx2b VSS VSS sg13_lv_nmos w=2.08u l=0.13u ng=1 as=0.7072p ad=0.7072p ps=4.84u pd=4.84u
-XMGX2F GX2 gx2b VDDA VDDA sg13_lv_pmos w=3.02u l=0.13u ng=2 as=1.027p ad=0.5738p ps=7.4u pd=3.78u
-* estimate: NAND output wire
-CGX2W gx2b VSS 1.5f
+* GX2, about 55 fF
+XMGX2A gx2b tapl VDDA VDDA sg13_lv_pmos w=2.71u l=0.13u ng=2 as=0.9214p ad=0.5149p ps=6.78u pd=3.47u
+XMGX2B gx2b CR2 VDDA VDDA sg13_lv_pmos w=2.71u l=0.13u ng=2 as=0.9214p ad=0.5149p ps=6.78u pd=3.47u
+XMGX2C gx2b tapl gx2m VSS sg13_lv_nmos w=2.71u l=0.13u ng=2 as=0.9214p ad=0.5149p ps=6.78u pd=3.47u
+XMGX2D gx2m CR2 VSS VSS sg13_lv_nmos w=2.71u l=0.13u ng=2 as=0.9214p ad=0.5149p ps=6.78u pd=3.47u
+XMGX2E GX2 gx2b VSS VSS sg13_lv_nmos w=4.33u l=0.13u ng=2 as=1.472p ad=0.8227p ps=10.02u pd=5.09u
+XMGX2F GX2 gx2b VDDA VDDA sg13_lv_pmos w=8.67u l=0.13u ng=4 as=2.298p ad=1.647p ps=15.12u pd=10.19u
+CGX2B gx2b VSS 1.5f  ; estimate
+CGX2W GX2 VSS 30f  ; estimate: route to the DAC
 
-* cross bit 1, about 32 fF
-XMGX1A gx1b tapl VDDA VDDA sg13_lv_pmos w=0.83u l=0.13u ng=1 as=0.2822p ad=0.2822p ps=2.34u pd=2.34u
-XMGX1B gx1b CR1 VDDA VDDA sg13_lv_pmos w=0.83u l=0.13u ng=1 as=0.2822p ad=0.2822p ps=2.34u pd=2.34u
-XMGX1C gx1b tapl gx1m VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMGX1D gx1m CR1 VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMGX1E GX1 gx1b VSS VSS sg13_lv_nmos w=1.96u l=0.13u ng=1 as=0.6664p ad=0.6664p ps=4.6u pd=4.6u
-XMGX1F GX1 gx1b VDDA VDDA sg13_lv_pmos w=2.82u l=0.13u ng=1 as=0.9588p ad=0.9588p ps=6.32u pd=6.32u
-* estimate: NAND output wire
-CGX1W gx1b VSS 1.5f
+* GX1, about 48 fF
+XMGX1A gx1b tapl VDDA VDDA sg13_lv_pmos w=2.41u l=0.13u ng=1 as=0.8194p ad=0.8194p ps=5.5u pd=5.5u
+XMGX1B gx1b CR1 VDDA VDDA sg13_lv_pmos w=2.41u l=0.13u ng=1 as=0.8194p ad=0.8194p ps=5.5u pd=5.5u
+XMGX1C gx1b tapl gx1m VSS sg13_lv_nmos w=2.41u l=0.13u ng=1 as=0.8194p ad=0.8194p ps=5.5u pd=5.5u
+XMGX1D gx1m CR1 VSS VSS sg13_lv_nmos w=2.41u l=0.13u ng=1 as=0.8194p ad=0.8194p ps=5.5u pd=5.5u
+XMGX1E GX1 gx1b VSS VSS sg13_lv_nmos w=3.80u l=0.13u ng=2 as=1.292p ad=0.722p ps=8.96u pd=4.56u
+XMGX1F GX1 gx1b VDDA VDDA sg13_lv_pmos w=7.60u l=0.13u ng=4 as=2.014p ad=1.444p ps=13.52u pd=9.12u
+CGX1B gx1b VSS 1.5f  ; estimate
+CGX1W GX1 VSS 30f  ; estimate: route to the DAC
 
-* cross bit 0, about 31 fF
-XMGX0A gx0b tapl VDDA VDDA sg13_lv_pmos w=0.81u l=0.13u ng=1 as=0.2754p ad=0.2754p ps=2.3u pd=2.3u
-XMGX0B gx0b CR0 VDDA VDDA sg13_lv_pmos w=0.81u l=0.13u ng=1 as=0.2754p ad=0.2754p ps=2.3u pd=2.3u
-XMGX0C gx0b tapl gx0m VSS sg13_lv_nmos w=1.19u l=0.13u ng=1 as=0.4046p ad=0.4046p ps=3.06u pd=3.06u
-XMGX0D gx0m CR0 VSS VSS sg13_lv_nmos w=1.19u l=0.13u ng=1 as=0.4046p ad=0.4046p ps=3.06u pd=3.06u
-XMGX0E GX0 gx0b VSS VSS sg13_lv_nmos w=1.92u l=0.13u ng=1 as=0.6528p ad=0.6528p ps=4.52u pd=4.52u
-XMGX0F GX0 gx0b VDDA VDDA sg13_lv_pmos w=2.72u l=0.13u ng=1 as=0.9248p ad=0.9248p ps=6.12u pd=6.12u
-* estimate: NAND output wire
-CGX0W gx0b VSS 1.5f
+* GX0, about 45 fF
+XMGX0A gx0b tapl VDDA VDDA sg13_lv_pmos w=2.26u l=0.13u ng=1 as=0.7684p ad=0.7684p ps=5.2u pd=5.2u
+XMGX0B gx0b CR0 VDDA VDDA sg13_lv_pmos w=2.26u l=0.13u ng=1 as=0.7684p ad=0.7684p ps=5.2u pd=5.2u
+XMGX0C gx0b tapl gx0m VSS sg13_lv_nmos w=2.26u l=0.13u ng=1 as=0.7684p ad=0.7684p ps=5.2u pd=5.2u
+XMGX0D gx0m CR0 VSS VSS sg13_lv_nmos w=2.26u l=0.13u ng=1 as=0.7684p ad=0.7684p ps=5.2u pd=5.2u
+XMGX0E GX0 gx0b VSS VSS sg13_lv_nmos w=3.54u l=0.13u ng=2 as=1.204p ad=0.6726p ps=8.44u pd=4.3u
+XMGX0F GX0 gx0b VDDA VDDA sg13_lv_pmos w=7.08u l=0.13u ng=3 as=1.699p ad=1.699p ps=10.88u pd=10.88u
+CGX0B gx0b VSS 1.5f  ; estimate
+CGX0W GX0 VSS 30f  ; estimate: route to the DAC
 
 .ends sf_drivers
