@@ -1,142 +1,105 @@
 sf_drivers gate-line timing and power
 
-.param wunit=6u
-.param cwire=30f
 .param vbank=0.40
-.param vinput=0.10
-.param vsw=0.35
+.param vinput=0.30
+.param vcommon=0.40
 
-* bit loads per side: width and count of switches
-.param w7=wunit n7=8
-.param w6=wunit n6=4
-.param w5=wunit n5=2
-.param w4=wunit n4=1
-.param w3={wunit/2} n3=1
-.param w2={wunit/4} n2=1
-.param w1={wunit/8} n1=1
-.param w0={wunit/16} n0=1
-
-* supply
+* supplies
 VDDA vdda 0 {vdd}
+VSEL bsel 0 {vdd}
 
-* sequencer outputs behind the bridge impedance
-* taps every 4 ns from 1 ns, 2 ns wide at 50 %
-VTAP tapsrc 0 pulse(0 {vdd} 0.9625n 75p 75p 1.925n 4n 9)
-RTAP tapsrc tap 50
-* TH and CR high for taps 0 to 3, both low for tap 4, TH alone for taps 5 to 8
-VTH thsrc 0 pwl(0 {vdd} 15.9625n {vdd} 16.0375n 0 19.9625n 0 20.0375n {vdd})
-VCR crsrc 0 pwl(0 {vdd} 15.9625n {vdd} 16.0375n 0)
-* reset 37 to 38 ns
-VRST rstsrc 0 pwl(0 0 36.9625n 0 37.0375n {vdd} 37.9625n {vdd} 38.0375n 0)
-RRST rstsrc rst 50
-RTH7 thsrc th7 50
-RTH6 thsrc th6 50
-RTH5 thsrc th5 50
-RTH4 thsrc th4 50
-RTH3 thsrc th3 50
-RTH2 thsrc th2 50
-RTH1 thsrc th1 50
-RTH0 thsrc th0 50
-RCR7 crsrc cr7 50
-RCR6 crsrc cr6 50
-RCR5 crsrc cr5 50
-RCR4 crsrc cr4 50
-RCR3 crsrc cr3 50
-RCR2 crsrc cr2 50
-RCR1 crsrc cr1 50
-RCR0 crsrc cr0 50
+* sequencer outputs behind 200 Ohm, 75 ps edges
+* Reset at 2 to 3 ns, then taps every 4 ns from 4 ns, 2 ns wide at 50 %.
+* TH and CR are high for taps 0 to 3, both low for tap 4 and TH alone for taps 5 to 8.
+VRST rstsrc 0 pwl(0 0 1.9625n 0 2.0375n {vdd} 2.9625n {vdd} 3.0375n 0)
+VTAP tapsrc 0 pulse(0 {vdd} 3.9625n 75p 75p 1.925n 4n 9)
+VTH thsrc 0 pwl(0 {vdd} 18.9625n {vdd} 19.0375n 0 22.9625n 0 23.0375n {vdd})
+VCR crsrc 0 pwl(0 {vdd} 18.9625n {vdd} 19.0375n 0)
+RRST rstsrc rst 200
+RTAP tapsrc tap 200
+RTH7 thsrc th7 200
+RTH6 thsrc th6 200
+RTH5 thsrc th5 200
+RTH4 thsrc th4 200
+RTH3 thsrc th3 200
+RTH2 thsrc th2 200
+RTH1 thsrc th1 200
+RTH0 thsrc th0 200
+RCR7 crsrc cr7 200
+RCR6 crsrc cr6 200
+RCR5 crsrc cr5 200
+RCR4 crsrc cr4 200
+RCR3 crsrc cr3 200
+RCR2 crsrc cr2 200
+RCR1 crsrc cr1 200
+RCR0 crsrc cr0 200
 
 XDUT tap rst th7 th6 th5 th4 th3 th2 th1 th0 cr7 cr6 cr5 cr4 cr3 cr2 cr1 cr0
 + gt7 gt6 gt5 gt4 gt3 gt2 gt1 gt0 gx7 gx6 gx5 gx4 gx3 gx2 gx1 gx0 gr vdda 0 sf_drivers
 
-* DAC switch gates, both sides, channel held at the bank's level
-VSW sw 0 {vsw}
-XLT7 sw gt7 sw 0 sg13_lv_nmos w={w7} l=0.13u ng=1 m={2*n7} as={w7*0.34u} ad={w7*0.34u} ps={2*(w7+0.34u)} pd={2*(w7+0.34u)}
-XLT6 sw gt6 sw 0 sg13_lv_nmos w={w6} l=0.13u ng=1 m={2*n6} as={w6*0.34u} ad={w6*0.34u} ps={2*(w6+0.34u)} pd={2*(w6+0.34u)}
-XLT5 sw gt5 sw 0 sg13_lv_nmos w={w5} l=0.13u ng=1 m={2*n5} as={w5*0.34u} ad={w5*0.34u} ps={2*(w5+0.34u)} pd={2*(w5+0.34u)}
-XLT4 sw gt4 sw 0 sg13_lv_nmos w={w4} l=0.13u ng=1 m={2*n4} as={w4*0.34u} ad={w4*0.34u} ps={2*(w4+0.34u)} pd={2*(w4+0.34u)}
-XLT3 sw gt3 sw 0 sg13_lv_nmos w={w3} l=0.13u ng=1 m={2*n3} as={w3*0.34u} ad={w3*0.34u} ps={2*(w3+0.34u)} pd={2*(w3+0.34u)}
-XLT2 sw gt2 sw 0 sg13_lv_nmos w={w2} l=0.13u ng=1 m={2*n2} as={w2*0.34u} ad={w2*0.34u} ps={2*(w2+0.34u)} pd={2*(w2+0.34u)}
-XLT1 sw gt1 sw 0 sg13_lv_nmos w={w1} l=0.13u ng=1 m={2*n1} as={w1*0.34u} ad={w1*0.34u} ps={2*(w1+0.34u)} pd={2*(w1+0.34u)}
-XLT0 sw gt0 sw 0 sg13_lv_nmos w={w0} l=0.13u ng=1 m={2*n0} as={w0*0.34u} ad={w0*0.34u} ps={2*(w0+0.34u)} pd={2*(w0+0.34u)}
-XLX7 sw gx7 sw 0 sg13_lv_nmos w={w7} l=0.13u ng=1 m={2*n7} as={w7*0.34u} ad={w7*0.34u} ps={2*(w7+0.34u)} pd={2*(w7+0.34u)}
-XLX6 sw gx6 sw 0 sg13_lv_nmos w={w6} l=0.13u ng=1 m={2*n6} as={w6*0.34u} ad={w6*0.34u} ps={2*(w6+0.34u)} pd={2*(w6+0.34u)}
-XLX5 sw gx5 sw 0 sg13_lv_nmos w={w5} l=0.13u ng=1 m={2*n5} as={w5*0.34u} ad={w5*0.34u} ps={2*(w5+0.34u)} pd={2*(w5+0.34u)}
-XLX4 sw gx4 sw 0 sg13_lv_nmos w={w4} l=0.13u ng=1 m={2*n4} as={w4*0.34u} ad={w4*0.34u} ps={2*(w4+0.34u)} pd={2*(w4+0.34u)}
-XLX3 sw gx3 sw 0 sg13_lv_nmos w={w3} l=0.13u ng=1 m={2*n3} as={w3*0.34u} ad={w3*0.34u} ps={2*(w3+0.34u)} pd={2*(w3+0.34u)}
-XLX2 sw gx2 sw 0 sg13_lv_nmos w={w2} l=0.13u ng=1 m={2*n2} as={w2*0.34u} ad={w2*0.34u} ps={2*(w2+0.34u)} pd={2*(w2+0.34u)}
-XLX1 sw gx1 sw 0 sg13_lv_nmos w={w1} l=0.13u ng=1 m={2*n1} as={w1*0.34u} ad={w1*0.34u} ps={2*(w1+0.34u)} pd={2*(w1+0.34u)}
-XLX0 sw gx0 sw 0 sg13_lv_nmos w={w0} l=0.13u ng=1 m={2*n0} as={w0*0.34u} ad={w0*0.34u} ps={2*(w0+0.34u)} pd={2*(w0+0.34u)}
+* DAC with its input held by the 50 Ohm source
+VINP inps 0 {vinput}
+VINN inns 0 {vinput}
+RINP inps inp 50
+RINN inns inn 50
+XDAC inp inn outp outn gt7 gt6 gt5 gt4 gt3 gt2 gt1 gt0 gx7 gx6 gx5 gx4 gx3 gx2 gx1 gx0 0 sf_dac
 
-* reset switches: OUTP to OUTN and each side to VCM
-VCM vcm 0 0.30
-XLR vcm gr vcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* full bank, reset to the common-mode level
+* The DAC pulls the bank toward the input level during taps, so the bank
+* starts from VCM at the reset and drifts down by some tens of mV.
+VCMS vcms 0 {vcommon}
+RCM vcms vcm 100
+XBANK outp outn vcm gr bsel bsel bsel bsel bsel 0 sf_bank
+.ic v(outp)={vcommon} v(outn)={vcommon}
 
-* estimate: gate-line route across the DAC array
-CWT7 gt7 0 {cwire}
-CWT6 gt6 0 {cwire}
-CWT5 gt5 0 {cwire}
-CWT4 gt4 0 {cwire}
-CWT3 gt3 0 {cwire}
-CWT2 gt2 0 {cwire}
-CWT1 gt1 0 {cwire}
-CWT0 gt0 0 {cwire}
-CWX7 gx7 0 {cwire}
-CWX6 gx6 0 {cwire}
-CWX5 gx5 0 {cwire}
-CWX4 gx4 0 {cwire}
-CWX3 gx3 0 {cwire}
-CWX2 gx2 0 {cwire}
-CWX1 gx1 0 {cwire}
-CWX0 gx0 0 {cwire}
-CWR gr 0 {cwire}
+* estimate: wiring between blocks at the top level
+CWOP outp 0 20f
+CWON outn 0 20f
+CWCM vcm 0 30f
+CWGR gr 0 15f
 
-* unit branch per line, its gate a buffered copy of the line so that it adds no load
+* unit branch per line
+* A copy of the line drives a unit switch held at the bank level on both sides,
+* whose channel conductance gds, in series with one resistor unit, gives the
+* branch conductance in time. Charge pumped by the switch edges is left out, as
+* it is no part of the conductance. The bit 4 branch is one unit switch and one
+* resistor, and every other branch has the same Ron to R.
 VBANK bank 0 {vbank}
-VINPUT input 0 {vinput}
-.subckt probe line bank end
+.subckt probe line bank
 ECOPY gate 0 line 0 1
-XM bank gate node 0 sg13_lv_nmos w={wunit} l=0.13u ng=1 as={wunit*0.34u} ad={wunit*0.34u} ps={2*(wunit+0.34u)} pd={2*(wunit+0.34u)}
-XR node end 0 rppd w=0.7u l=26u b=0
+XM bank gate bank 0 sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
 .ends probe
-XPT7 gt7 bank endt7 probe
-VAMPT7 endt7 input 0
-XPT6 gt6 bank endt6 probe
-VAMPT6 endt6 input 0
-XPT5 gt5 bank endt5 probe
-VAMPT5 endt5 input 0
-XPT4 gt4 bank endt4 probe
-VAMPT4 endt4 input 0
-XPT3 gt3 bank endt3 probe
-VAMPT3 endt3 input 0
-XPT2 gt2 bank endt2 probe
-VAMPT2 endt2 input 0
-XPT1 gt1 bank endt1 probe
-VAMPT1 endt1 input 0
-XPT0 gt0 bank endt0 probe
-VAMPT0 endt0 input 0
-XPX7 gx7 bank endx7 probe
-VAMPX7 endx7 input 0
-XPX6 gx6 bank endx6 probe
-VAMPX6 endx6 input 0
-XPX5 gx5 bank endx5 probe
-VAMPX5 endx5 input 0
-XPX4 gx4 bank endx4 probe
-VAMPX4 endx4 input 0
-XPX3 gx3 bank endx3 probe
-VAMPX3 endx3 input 0
-XPX2 gx2 bank endx2 probe
-VAMPX2 endx2 input 0
-XPX1 gx1 bank endx1 probe
-VAMPX1 endx1 input 0
-XPX0 gx0 bank endx0 probe
-VAMPX0 endx0 input 0
+XPT7 gt7 bank probe
+XPT6 gt6 bank probe
+XPT5 gt5 bank probe
+XPT4 gt4 bank probe
+XPT3 gt3 bank probe
+XPT2 gt2 bank probe
+XPT1 gt1 bank probe
+XPT0 gt0 bank probe
+XPX7 gx7 bank probe
+XPX6 gx6 bank probe
+XPX5 gx5 bank probe
+XPX4 gx4 bank probe
+XPX3 gx3 bank probe
+XPX2 gx2 bank probe
+XPX1 gx1 bank probe
+XPX0 gx0 bank probe
+
+* one resistor unit at the corner
+VUNIT unit 0 0.1
+XRUNIT unit 0 0 rppd w=0.7u l=26u b=0
 
 .control
 set num_threads=1
-save v(vdda) i(vdda) v(gr) v(gt7) v(gt6) v(gt5) v(gt4) v(gt3) v(gt2) v(gt1) v(gt0) v(gx7) v(gx6) v(gx5) v(gx4) v(gx3) v(gx2) v(gx1) v(gx0)
-+ i(vampt7) i(vampt6) i(vampt5) i(vampt4) i(vampt3) i(vampt2) i(vampt1) i(vampt0)
-+ i(vampx7) i(vampx6) i(vampx5) i(vampx4) i(vampx3) i(vampx2) i(vampx1) i(vampx0)
+save v(vdda) i(vdda) v(gr) v(outp) v(outn) v(gt7) v(gt6) v(gt5) v(gt4) v(gt3) v(gt2) v(gt1) v(gt0)
++ v(gx7) v(gx6) v(gx5) v(gx4) v(gx3) v(gx2) v(gx1) v(gx0)
++ i(vunit) @n.xpt7.xm.nsg13_lv_nmos[gds] @n.xpt6.xm.nsg13_lv_nmos[gds] @n.xpt5.xm.nsg13_lv_nmos[gds]
++ @n.xpt4.xm.nsg13_lv_nmos[gds] @n.xpt3.xm.nsg13_lv_nmos[gds] @n.xpt2.xm.nsg13_lv_nmos[gds]
++ @n.xpt1.xm.nsg13_lv_nmos[gds] @n.xpt0.xm.nsg13_lv_nmos[gds] @n.xpx7.xm.nsg13_lv_nmos[gds]
++ @n.xpx6.xm.nsg13_lv_nmos[gds] @n.xpx5.xm.nsg13_lv_nmos[gds] @n.xpx4.xm.nsg13_lv_nmos[gds]
++ @n.xpx3.xm.nsg13_lv_nmos[gds] @n.xpx2.xm.nsg13_lv_nmos[gds] @n.xpx1.xm.nsg13_lv_nmos[gds]
++ @n.xpx0.xm.nsg13_lv_nmos[gds]
 tran 5p 39n
 
 let supply = v(vdda)[0]
@@ -145,51 +108,47 @@ let high = 0.8*supply
 let quiet = 0.1*supply
 let errors = 0
 let logic_errors = 0
-let ontime_max = -1e9
-let ontime_min = 1e9
-let ontime_sum = 0
-let edge_max = -1e9
-let edge_min = 1e9
 
-* time and edge each line on tap 1, 5 to 7 ns
+* resistor unit
+let iunit = 1
+meas tran iunit avg i(vunit) from=1n to=39n
+if iunit < 0
+  let runit = -0.1/iunit
+else
+  echo "error: resistor unit measure failed"
+  let errors = errors + 1
+  let runit = 1e4
+end
+
+* time each line on tap 1, 8 to 10 ns, into drivers_lines.txt
+echo "line ontime_ps rise_ps fall_ps" > drivers_lines.txt
 foreach line t7 t6 t5 t4 t3 t2 t1 t0 x7 x6 x5 x4 x3 x2 x1 x0
-  let qb = -1
-  let ion = -1
+  let switch = @n.xp{$line}.xm.nsg13_lv_nmos[gds]
+  let branch = switch/(1 + switch*runit)
+  let charge = -1
+  let gon = -1
   let tr = -1
   let tf = -1
-  meas tran qb integ i(vamp$line) from=4.5n to=8.5n
-  meas tran ion avg i(vamp$line) from=5.8n to=6.2n
+  meas tran charge integ branch from=7.5n to=11.5n
+  meas tran gon avg branch from=8.8n to=9.2n
   meas tran tr trig v(g$line) val=$&low rise=2 targ v(g$line) val=$&high rise=2
   meas tran tf trig v(g$line) val=$&high fall=2 targ v(g$line) val=$&low fall=2
-  if (ion > 1e-7) & (tr > 0) & (tf > 0) & (qb > 0)
-    let ontime = 1e12*qb/ion
-    let edge = 1e12*(tr + tf)
+  if (gon > 1e-6) & (tr > 0) & (tf > 0) & (charge > 0)
+    let ontime = 1e12*charge/gon
     let rise = 1e12*tr
     let fall = 1e12*tf
+    echo "g$line $&ontime $&rise $&fall" >> drivers_lines.txt
     echo "line g$line ontime $&ontime ps rise $&rise ps fall $&fall ps"
-    let ontime_sum = ontime_sum + ontime
-    if ontime > ontime_max
-      let ontime_max = ontime
-    end
-    if ontime < ontime_min
-      let ontime_min = ontime
-    end
-    if edge > edge_max
-      let edge_max = edge
-    end
-    if edge < edge_min
-      let edge_min = edge
-    end
   else
     echo "error: measure failed on line g$line"
     let errors = errors + 1
   end
 end
 
-* gate off with TH and CR low (tap 4), GT alone with TH high (taps 5 to 8)
+* no line with its enable low on tap 4, GT alone on tap 5
 foreach line t7 t6 t5 t4 t3 t2 t1 t0 x7 x6 x5 x4 x3 x2 x1 x0
   let vpeak = 1e9
-  meas tran vpeak max v(g$line) from=16.5n to=20n
+  meas tran vpeak max v(g$line) from=19.5n to=23n
   if vpeak > quiet
     echo "error: g$line rose with its enable low"
     let logic_errors = logic_errors + 1
@@ -197,7 +156,7 @@ foreach line t7 t6 t5 t4 t3 t2 t1 t0 x7 x6 x5 x4 x3 x2 x1 x0
 end
 foreach line t7 t6 t5 t4 t3 t2 t1 t0
   let vpeak = -1e9
-  meas tran vpeak max v(g$line) from=21n to=23.5n
+  meas tran vpeak max v(g$line) from=24.5n to=27n
   if vpeak < high
     echo "error: g$line missed tap 5"
     let logic_errors = logic_errors + 1
@@ -205,47 +164,56 @@ foreach line t7 t6 t5 t4 t3 t2 t1 t0
 end
 foreach line x7 x6 x5 x4 x3 x2 x1 x0
   let vpeak = 1e9
-  meas tran vpeak max v(g$line) from=20.5n to=36n
+  meas tran vpeak max v(g$line) from=23.5n to=39n
   if vpeak > quiet
     echo "error: g$line rose with CR low"
     let logic_errors = logic_errors + 1
   end
 end
+print logic_errors
 
-* reset line
+* reset line edges and width
 let grr = -1
 let grf = -1
+let grw = -1
+let grpeak = -1
 meas tran grr trig v(gr) val=$&low rise=1 targ v(gr) val=$&high rise=1
 meas tran grf trig v(gr) val=$&high fall=1 targ v(gr) val=$&low fall=1
-if (grr > 0) & (grf > 0)
-  let gr_edges_ps = 1e12*(grr + grf)
-  print gr_edges_ps
+meas tran grw trig v(gr) val=$&supply/2 rise=1 targ v(gr) val=$&supply/2 fall=1
+meas tran grpeak min v(gr) from=2.4n to=2.8n
+if (grr > 0) & (grf > 0) & (grw > 0)
+  let gr_rise_ps = 1e12*grr
+  let gr_fall_ps = 1e12*grf
+  let gr_width_ps = 1e12*grw
+  let gr_flat_pct = 100*grpeak/supply
+  print gr_rise_ps gr_fall_ps gr_width_ps gr_flat_pct
 else
   echo "error: reset line did not switch"
   let errors = errors + 1
 end
 
-* supply power over taps 1 to 3 with every line switching, and over taps 6 to 8 with one line of each pair
+* bank level during the timed tap
+let bank = -1
+meas tran bank avg v(outp) from=8n to=10n
+let bank_mv = 1e3*bank
+print bank_mv
+
+* supply power over taps 1 to 3 with every line switching, and over taps 5 to 7 with one polarity
 let iall = 1
 let ipair = 1
-meas tran iall avg i(vdda) from=3.5n to=15.5n
-meas tran ipair avg i(vdda) from=23.5n to=35.5n
+meas tran iall avg i(vdda) from=6.9n to=18.9n
+meas tran ipair avg i(vdda) from=23.1n to=35.1n
 if (iall < 0) & (ipair < 0)
   let drivers_mw = -1e3*iall*supply
   let drivers_code255_mw = -1e3*ipair*supply
+  print drivers_mw drivers_code255_mw
 else
   echo "error: supply measure failed"
   let errors = errors + 1
 end
 
-if errors = 0
-  let ontime_spread_ps = ontime_max - ontime_min
-  let ontime_mean_ps = ontime_sum/16
-  let edge_spread_ps = edge_max - edge_min
-  let edge_max_ps = edge_max
-  print ontime_spread_ps ontime_mean_ps edge_spread_ps edge_max_ps drivers_mw drivers_code255_mw logic_errors
-else
-  echo "error: $&errors measures failed, no figures"
+if errors > 0
+  echo "error: $&errors measures failed"
 end
 .endc
 
