@@ -2,10 +2,10 @@
 .subckt sf_drivers TAP RST TH7 TH6 TH5 TH4 TH3 TH2 TH1 TH0 CR7 CR6 CR5 CR4 CR3 CR2 CR1 CR0 GT7 GT6 GT5 GT4 GT3 GT2 GT1 GT0 GX7 GX6 GX5 GX4 GX3 GX2 GX1 GX0 GR VDDA VSS
 
 * TAP buffer
-XMTA1N tapb TAP VSS VSS sg13_lv_nmos w=5.35u l=0.13u ng=3 as=1.284p ad=1.284p ps=8.573u pd=8.573u  ; fanout 4.0 from the pin
-XMTA1P tapb TAP VDDA VDDA sg13_lv_pmos w=10.70u l=0.13u ng=5 as=2.354p ad=2.354p ps=15.04u pd=15.04u
-XMTA2N tapl tapb VSS VSS sg13_lv_nmos w=21.40u l=0.13u ng=9 as=4.423p ad=4.423p ps=27.5u pd=27.5u  ; 308 fF of NAND inputs and spine
-XMTA2P tapl tapb VDDA VDDA sg13_lv_pmos w=42.80u l=0.13u ng=18 as=8.845p ad=8.132p ps=55u pd=49.64u
+XMTA1N tapb TAP VSS VSS sg13_lv_nmos w=4.93u l=0.13u ng=2 as=1.676p ad=0.9367p ps=11.22u pd=5.69u  ; fanout 4.0 from the pin
+XMTA1P tapb TAP VDDA VDDA sg13_lv_pmos w=9.85u l=0.13u ng=4 as=2.61p ad=1.871p ps=16.89u pd=11.37u
+XMTA2N tapl tapb VSS VSS sg13_lv_nmos w=19.71u l=0.13u ng=8 as=4.484p ad=3.745p ps=28.28u pd=22.75u  ; 284 fF of NAND inputs and spine
+XMTA2P tapl tapb VDDA VDDA sg13_lv_pmos w=39.42u l=0.13u ng=16 as=8.229p ad=7.49p ps=51.03u pd=45.5u
 CTAPW tapl VSS 40f  ; estimate: TAP spine along both driver columns
 CTAPB tapb VSS 2f  ; estimate
 
@@ -24,162 +24,162 @@ CGRW GR VSS 40f  ; estimate: route to the bank's reset switches
 * ones mostly switch gates, whose capacitance moves with the corner.
 
 * GT7, about 475 fF
-XMGT7A gt7b tapl VDDA VDDA sg13_lv_pmos w=21.77u l=0.13u ng=9 as=4.499p ad=4.499p ps=27.91u pd=27.91u
-XMGT7B gt7b TH7 VDDA VDDA sg13_lv_pmos w=21.77u l=0.13u ng=9 as=4.499p ad=4.499p ps=27.91u pd=27.91u
-XMGT7C gt7b tapl gt7m VSS sg13_lv_nmos w=21.77u l=0.13u ng=9 as=4.499p ad=4.499p ps=27.91u pd=27.91u
-XMGT7D gt7m TH7 VSS VSS sg13_lv_nmos w=21.77u l=0.13u ng=9 as=4.499p ad=4.499p ps=27.91u pd=27.91u
-XMGT7E GT7 gt7b VSS VSS sg13_lv_nmos w=37.68u l=0.13u ng=16 as=7.866p ad=7.159p ps=49.07u pd=43.76u
-XMGT7F GT7 gt7b VDDA VDDA sg13_lv_pmos w=75.37u l=0.13u ng=31 as=14.68p ad=14.68p ps=89.88u pd=89.88u
+XMGT7A gt7b tapl VDDA VDDA sg13_lv_pmos w=19.11u l=0.13u ng=8 as=4.348p ad=3.631p ps=27.53u pd=22.15u
+XMGT7B gt7b TH7 VDDA VDDA sg13_lv_pmos w=19.11u l=0.13u ng=8 as=4.348p ad=3.631p ps=27.53u pd=22.15u
+XMGT7C gt7b tapl gt7m VSS sg13_lv_nmos w=16.83u l=0.13u ng=7 as=3.558p ad=3.558p ps=22.19u pd=22.19u
+XMGT7D gt7m TH7 VSS VSS sg13_lv_nmos w=16.83u l=0.13u ng=7 as=3.558p ad=3.558p ps=22.19u pd=22.19u
+XMGT7E GT7 gt7b VSS VSS sg13_lv_nmos w=33.05u l=0.13u ng=14 as=6.988p ad=6.279p ps=43.69u pd=38.37u
+XMGT7F GT7 gt7b VDDA VDDA sg13_lv_pmos w=70.00u l=0.13u ng=28 as=14.05p ad=13.3p ps=86.24u pd=80.64u
 CGT7B gt7b VSS 1.5f  ; estimate
 CGT7W GT7 VSS 30f  ; estimate: route to the DAC
 
 * GT6, about 257 fF
-XMGT6A gt6b tapl VDDA VDDA sg13_lv_pmos w=11.91u l=0.13u ng=5 as=2.62p ad=2.62p ps=16.49u pd=16.49u
-XMGT6B gt6b TH6 VDDA VDDA sg13_lv_pmos w=11.91u l=0.13u ng=5 as=2.62p ad=2.62p ps=16.49u pd=16.49u
-XMGT6C gt6b tapl gt6m VSS sg13_lv_nmos w=11.91u l=0.13u ng=5 as=2.62p ad=2.62p ps=16.49u pd=16.49u
-XMGT6D gt6m TH6 VSS VSS sg13_lv_nmos w=11.91u l=0.13u ng=5 as=2.62p ad=2.62p ps=16.49u pd=16.49u
-XMGT6E GT6 gt6b VSS VSS sg13_lv_nmos w=20.43u l=0.13u ng=9 as=4.222p ad=4.222p ps=26.42u pd=26.42u
-XMGT6F GT6 gt6b VDDA VDDA sg13_lv_pmos w=40.86u l=0.13u ng=17 as=8.124p ad=8.124p ps=50.02u pd=50.02u
+XMGT6A gt6b tapl VDDA VDDA sg13_lv_pmos w=10.70u l=0.13u ng=5 as=2.354p ad=2.354p ps=15.04u pd=15.04u
+XMGT6B gt6b TH6 VDDA VDDA sg13_lv_pmos w=10.70u l=0.13u ng=5 as=2.354p ad=2.354p ps=15.04u pd=15.04u
+XMGT6C gt6b tapl gt6m VSS sg13_lv_nmos w=9.57u l=0.13u ng=4 as=2.536p ad=1.818p ps=16.48u pd=11.09u
+XMGT6D gt6m TH6 VSS VSS sg13_lv_nmos w=9.57u l=0.13u ng=4 as=2.536p ad=1.818p ps=16.48u pd=11.09u
+XMGT6E GT6 gt6b VSS VSS sg13_lv_nmos w=18.34u l=0.13u ng=8 as=4.172p ad=3.485p ps=26.56u pd=21.38u
+XMGT6F GT6 gt6b VDDA VDDA sg13_lv_pmos w=38.32u l=0.13u ng=16 as=7.999p ad=7.281p ps=49.79u pd=44.4u
 CGT6B gt6b VSS 1.5f  ; estimate
 CGT6W GT6 VSS 30f  ; estimate: route to the DAC
 
 * GT5, about 149 fF
-XMGT5A gt5b tapl VDDA VDDA sg13_lv_pmos w=6.98u l=0.13u ng=3 as=1.675p ad=1.675p ps=10.75u pd=10.75u
-XMGT5B gt5b TH5 VDDA VDDA sg13_lv_pmos w=6.98u l=0.13u ng=3 as=1.675p ad=1.675p ps=10.75u pd=10.75u
-XMGT5C gt5b tapl gt5m VSS sg13_lv_nmos w=6.98u l=0.13u ng=3 as=1.675p ad=1.675p ps=10.75u pd=10.75u
-XMGT5D gt5m TH5 VSS VSS sg13_lv_nmos w=6.98u l=0.13u ng=3 as=1.675p ad=1.675p ps=10.75u pd=10.75u
-XMGT5E GT5 gt5b VSS VSS sg13_lv_nmos w=11.80u l=0.13u ng=5 as=2.596p ad=2.596p ps=16.36u pd=16.36u
-XMGT5F GT5 gt5b VDDA VDDA sg13_lv_pmos w=23.60u l=0.13u ng=10 as=5.192p ad=4.484p ps=32.72u pd=27.4u
+XMGT5A gt5b tapl VDDA VDDA sg13_lv_pmos w=6.56u l=0.13u ng=3 as=1.574p ad=1.574p ps=10.19u pd=10.19u
+XMGT5B gt5b TH5 VDDA VDDA sg13_lv_pmos w=6.56u l=0.13u ng=3 as=1.574p ad=1.574p ps=10.19u pd=10.19u
+XMGT5C gt5b tapl gt5m VSS sg13_lv_nmos w=6.11u l=0.13u ng=3 as=1.466p ad=1.466p ps=9.587u pd=9.587u
+XMGT5D gt5m TH5 VSS VSS sg13_lv_nmos w=6.11u l=0.13u ng=3 as=1.466p ad=1.466p ps=9.587u pd=9.587u
+XMGT5E GT5 gt5b VSS VSS sg13_lv_nmos w=11.08u l=0.13u ng=5 as=2.438p ad=2.438p ps=15.5u pd=15.5u
+XMGT5F GT5 gt5b VDDA VDDA sg13_lv_pmos w=22.68u l=0.13u ng=10 as=4.99p ad=4.309p ps=31.62u pd=26.48u
 CGT5B gt5b VSS 1.5f  ; estimate
 CGT5W GT5 VSS 30f  ; estimate: route to the DAC
 
 * GT4, about 94 fF
-XMGT4A gt4b tapl VDDA VDDA sg13_lv_pmos w=4.51u l=0.13u ng=2 as=1.533p ad=0.8569p ps=10.38u pd=5.27u
-XMGT4B gt4b TH4 VDDA VDDA sg13_lv_pmos w=4.51u l=0.13u ng=2 as=1.533p ad=0.8569p ps=10.38u pd=5.27u
-XMGT4C gt4b tapl gt4m VSS sg13_lv_nmos w=4.51u l=0.13u ng=2 as=1.533p ad=0.8569p ps=10.38u pd=5.27u
-XMGT4D gt4m TH4 VSS VSS sg13_lv_nmos w=4.51u l=0.13u ng=2 as=1.533p ad=0.8569p ps=10.38u pd=5.27u
-XMGT4E GT4 gt4b VSS VSS sg13_lv_nmos w=7.48u l=0.13u ng=3 as=1.795p ad=1.795p ps=11.41u pd=11.41u
-XMGT4F GT4 gt4b VDDA VDDA sg13_lv_pmos w=14.97u l=0.13u ng=6 as=3.593p ad=2.844p ps=22.84u pd=17.25u
+XMGT4A gt4b tapl VDDA VDDA sg13_lv_pmos w=4.42u l=0.13u ng=2 as=1.503p ad=0.8398p ps=10.2u pd=5.18u
+XMGT4B gt4b TH4 VDDA VDDA sg13_lv_pmos w=4.42u l=0.13u ng=2 as=1.503p ad=0.8398p ps=10.2u pd=5.18u
+XMGT4C gt4b tapl gt4m VSS sg13_lv_nmos w=4.29u l=0.13u ng=2 as=1.459p ad=0.8151p ps=9.94u pd=5.05u
+XMGT4D gt4m TH4 VSS VSS sg13_lv_nmos w=4.29u l=0.13u ng=2 as=1.459p ad=0.8151p ps=9.94u pd=5.05u
+XMGT4E GT4 gt4b VSS VSS sg13_lv_nmos w=7.30u l=0.13u ng=3 as=1.752p ad=1.752p ps=11.17u pd=11.17u
+XMGT4F GT4 gt4b VDDA VDDA sg13_lv_pmos w=14.75u l=0.13u ng=6 as=3.54p ad=2.803p ps=22.55u pd=17.03u
 CGT4B gt4b VSS 1.5f  ; estimate
 CGT4W GT4 VSS 30f  ; estimate: route to the DAC
 
 * GT3, about 68 fF
-XMGT3A gt3b tapl VDDA VDDA sg13_lv_pmos w=3.31u l=0.13u ng=2 as=1.125p ad=0.6289p ps=7.98u pd=4.07u
-XMGT3B gt3b TH3 VDDA VDDA sg13_lv_pmos w=3.31u l=0.13u ng=2 as=1.125p ad=0.6289p ps=7.98u pd=4.07u
-XMGT3C gt3b tapl gt3m VSS sg13_lv_nmos w=3.31u l=0.13u ng=2 as=1.125p ad=0.6289p ps=7.98u pd=4.07u
-XMGT3D gt3m TH3 VSS VSS sg13_lv_nmos w=3.31u l=0.13u ng=2 as=1.125p ad=0.6289p ps=7.98u pd=4.07u
-XMGT3E GT3 gt3b VSS VSS sg13_lv_nmos w=5.38u l=0.13u ng=3 as=1.291p ad=1.291p ps=8.613u pd=8.613u
-XMGT3F GT3 gt3b VDDA VDDA sg13_lv_pmos w=10.76u l=0.13u ng=5 as=2.367p ad=2.367p ps=15.11u pd=15.11u
+XMGT3A gt3b tapl VDDA VDDA sg13_lv_pmos w=3.43u l=0.13u ng=2 as=1.166p ad=0.6517p ps=8.22u pd=4.19u
+XMGT3B gt3b TH3 VDDA VDDA sg13_lv_pmos w=3.43u l=0.13u ng=2 as=1.166p ad=0.6517p ps=8.22u pd=4.19u
+XMGT3C gt3b tapl gt3m VSS sg13_lv_nmos w=3.56u l=0.13u ng=2 as=1.21p ad=0.6764p ps=8.48u pd=4.32u
+XMGT3D gt3m TH3 VSS VSS sg13_lv_nmos w=3.56u l=0.13u ng=2 as=1.21p ad=0.6764p ps=8.48u pd=4.32u
+XMGT3E GT3 gt3b VSS VSS sg13_lv_nmos w=5.64u l=0.13u ng=3 as=1.354p ad=1.354p ps=8.96u pd=8.96u
+XMGT3F GT3 gt3b VDDA VDDA sg13_lv_pmos w=10.92u l=0.13u ng=5 as=2.402p ad=2.402p ps=15.3u pd=15.3u
 CGT3B gt3b VSS 1.5f  ; estimate
 CGT3W GT3 VSS 30f  ; estimate: route to the DAC
 
 * GT2, about 55 fF
-XMGT2A gt2b tapl VDDA VDDA sg13_lv_pmos w=2.71u l=0.13u ng=2 as=0.9214p ad=0.5149p ps=6.78u pd=3.47u
-XMGT2B gt2b TH2 VDDA VDDA sg13_lv_pmos w=2.71u l=0.13u ng=2 as=0.9214p ad=0.5149p ps=6.78u pd=3.47u
-XMGT2C gt2b tapl gt2m VSS sg13_lv_nmos w=2.71u l=0.13u ng=2 as=0.9214p ad=0.5149p ps=6.78u pd=3.47u
-XMGT2D gt2m TH2 VSS VSS sg13_lv_nmos w=2.71u l=0.13u ng=2 as=0.9214p ad=0.5149p ps=6.78u pd=3.47u
-XMGT2E GT2 gt2b VSS VSS sg13_lv_nmos w=4.33u l=0.13u ng=2 as=1.472p ad=0.8227p ps=10.02u pd=5.09u
-XMGT2F GT2 gt2b VDDA VDDA sg13_lv_pmos w=8.67u l=0.13u ng=4 as=2.298p ad=1.647p ps=15.12u pd=10.19u
+XMGT2A gt2b tapl VDDA VDDA sg13_lv_pmos w=2.85u l=0.13u ng=2 as=0.969p ad=0.5415p ps=7.06u pd=3.61u
+XMGT2B gt2b TH2 VDDA VDDA sg13_lv_pmos w=2.85u l=0.13u ng=2 as=0.969p ad=0.5415p ps=7.06u pd=3.61u
+XMGT2C gt2b tapl gt2m VSS sg13_lv_nmos w=3.18u l=0.13u ng=2 as=1.081p ad=0.6042p ps=7.72u pd=3.94u
+XMGT2D gt2m TH2 VSS VSS sg13_lv_nmos w=3.18u l=0.13u ng=2 as=1.081p ad=0.6042p ps=7.72u pd=3.94u
+XMGT2E GT2 gt2b VSS VSS sg13_lv_nmos w=4.67u l=0.13u ng=2 as=1.588p ad=0.8873p ps=10.7u pd=5.43u
+XMGT2F GT2 gt2b VDDA VDDA sg13_lv_pmos w=9.00u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u
 CGT2B gt2b VSS 1.5f  ; estimate
 CGT2W GT2 VSS 30f  ; estimate: route to the DAC
 
 * GT1, about 48 fF
-XMGT1A gt1b tapl VDDA VDDA sg13_lv_pmos w=2.41u l=0.13u ng=1 as=0.8194p ad=0.8194p ps=5.5u pd=5.5u
-XMGT1B gt1b TH1 VDDA VDDA sg13_lv_pmos w=2.41u l=0.13u ng=1 as=0.8194p ad=0.8194p ps=5.5u pd=5.5u
-XMGT1C gt1b tapl gt1m VSS sg13_lv_nmos w=2.41u l=0.13u ng=1 as=0.8194p ad=0.8194p ps=5.5u pd=5.5u
-XMGT1D gt1m TH1 VSS VSS sg13_lv_nmos w=2.41u l=0.13u ng=1 as=0.8194p ad=0.8194p ps=5.5u pd=5.5u
-XMGT1E GT1 gt1b VSS VSS sg13_lv_nmos w=3.80u l=0.13u ng=2 as=1.292p ad=0.722p ps=8.96u pd=4.56u
-XMGT1F GT1 gt1b VDDA VDDA sg13_lv_pmos w=7.60u l=0.13u ng=4 as=2.014p ad=1.444p ps=13.52u pd=9.12u
+XMGT1A gt1b tapl VDDA VDDA sg13_lv_pmos w=2.68u l=0.13u ng=2 as=0.9112p ad=0.5092p ps=6.72u pd=3.44u
+XMGT1B gt1b TH1 VDDA VDDA sg13_lv_pmos w=2.68u l=0.13u ng=2 as=0.9112p ad=0.5092p ps=6.72u pd=3.44u
+XMGT1C gt1b tapl gt1m VSS sg13_lv_nmos w=2.92u l=0.13u ng=2 as=0.9928p ad=0.5548p ps=7.2u pd=3.68u
+XMGT1D gt1m TH1 VSS VSS sg13_lv_nmos w=2.92u l=0.13u ng=2 as=0.9928p ad=0.5548p ps=7.2u pd=3.68u
+XMGT1E GT1 gt1b VSS VSS sg13_lv_nmos w=4.17u l=0.13u ng=2 as=1.418p ad=0.7923p ps=9.7u pd=4.93u
+XMGT1F GT1 gt1b VDDA VDDA sg13_lv_pmos w=8.13u l=0.13u ng=4 as=2.154p ad=1.545p ps=14.32u pd=9.65u
 CGT1B gt1b VSS 1.5f  ; estimate
 CGT1W GT1 VSS 30f  ; estimate: route to the DAC
 
 * GT0, about 45 fF
-XMGT0A gt0b tapl VDDA VDDA sg13_lv_pmos w=2.26u l=0.13u ng=1 as=0.7684p ad=0.7684p ps=5.2u pd=5.2u
-XMGT0B gt0b TH0 VDDA VDDA sg13_lv_pmos w=2.26u l=0.13u ng=1 as=0.7684p ad=0.7684p ps=5.2u pd=5.2u
-XMGT0C gt0b tapl gt0m VSS sg13_lv_nmos w=2.26u l=0.13u ng=1 as=0.7684p ad=0.7684p ps=5.2u pd=5.2u
-XMGT0D gt0m TH0 VSS VSS sg13_lv_nmos w=2.26u l=0.13u ng=1 as=0.7684p ad=0.7684p ps=5.2u pd=5.2u
-XMGT0E GT0 gt0b VSS VSS sg13_lv_nmos w=3.54u l=0.13u ng=2 as=1.204p ad=0.6726p ps=8.44u pd=4.3u
-XMGT0F GT0 gt0b VDDA VDDA sg13_lv_pmos w=7.08u l=0.13u ng=3 as=1.699p ad=1.699p ps=10.88u pd=10.88u
+XMGT0A gt0b tapl VDDA VDDA sg13_lv_pmos w=2.54u l=0.13u ng=2 as=0.8636p ad=0.4826p ps=6.44u pd=3.3u
+XMGT0B gt0b TH0 VDDA VDDA sg13_lv_pmos w=2.54u l=0.13u ng=2 as=0.8636p ad=0.4826p ps=6.44u pd=3.3u
+XMGT0C gt0b tapl gt0m VSS sg13_lv_nmos w=2.83u l=0.13u ng=2 as=0.9622p ad=0.5377p ps=7.02u pd=3.59u
+XMGT0D gt0m TH0 VSS VSS sg13_lv_nmos w=2.83u l=0.13u ng=2 as=0.9622p ad=0.5377p ps=7.02u pd=3.59u
+XMGT0E GT0 gt0b VSS VSS sg13_lv_nmos w=3.96u l=0.13u ng=2 as=1.346p ad=0.7524p ps=9.28u pd=4.72u
+XMGT0F GT0 gt0b VDDA VDDA sg13_lv_pmos w=7.62u l=0.13u ng=4 as=2.019p ad=1.448p ps=13.55u pd=9.14u
 CGT0B gt0b VSS 1.5f  ; estimate
 CGT0W GT0 VSS 30f  ; estimate: route to the DAC
 
 * GX7, about 475 fF
-XMGX7A gx7b tapl VDDA VDDA sg13_lv_pmos w=21.77u l=0.13u ng=9 as=4.499p ad=4.499p ps=27.91u pd=27.91u
-XMGX7B gx7b CR7 VDDA VDDA sg13_lv_pmos w=21.77u l=0.13u ng=9 as=4.499p ad=4.499p ps=27.91u pd=27.91u
-XMGX7C gx7b tapl gx7m VSS sg13_lv_nmos w=21.77u l=0.13u ng=9 as=4.499p ad=4.499p ps=27.91u pd=27.91u
-XMGX7D gx7m CR7 VSS VSS sg13_lv_nmos w=21.77u l=0.13u ng=9 as=4.499p ad=4.499p ps=27.91u pd=27.91u
-XMGX7E GX7 gx7b VSS VSS sg13_lv_nmos w=37.68u l=0.13u ng=16 as=7.866p ad=7.159p ps=49.07u pd=43.76u
-XMGX7F GX7 gx7b VDDA VDDA sg13_lv_pmos w=75.37u l=0.13u ng=31 as=14.68p ad=14.68p ps=89.88u pd=89.88u
+XMGX7A gx7b tapl VDDA VDDA sg13_lv_pmos w=19.11u l=0.13u ng=8 as=4.348p ad=3.631p ps=27.53u pd=22.15u
+XMGX7B gx7b CR7 VDDA VDDA sg13_lv_pmos w=19.11u l=0.13u ng=8 as=4.348p ad=3.631p ps=27.53u pd=22.15u
+XMGX7C gx7b tapl gx7m VSS sg13_lv_nmos w=16.83u l=0.13u ng=7 as=3.558p ad=3.558p ps=22.19u pd=22.19u
+XMGX7D gx7m CR7 VSS VSS sg13_lv_nmos w=16.83u l=0.13u ng=7 as=3.558p ad=3.558p ps=22.19u pd=22.19u
+XMGX7E GX7 gx7b VSS VSS sg13_lv_nmos w=33.05u l=0.13u ng=14 as=6.988p ad=6.279p ps=43.69u pd=38.37u
+XMGX7F GX7 gx7b VDDA VDDA sg13_lv_pmos w=70.00u l=0.13u ng=28 as=14.05p ad=13.3p ps=86.24u pd=80.64u
 CGX7B gx7b VSS 1.5f  ; estimate
 CGX7W GX7 VSS 30f  ; estimate: route to the DAC
 
 * GX6, about 257 fF
-XMGX6A gx6b tapl VDDA VDDA sg13_lv_pmos w=11.91u l=0.13u ng=5 as=2.62p ad=2.62p ps=16.49u pd=16.49u
-XMGX6B gx6b CR6 VDDA VDDA sg13_lv_pmos w=11.91u l=0.13u ng=5 as=2.62p ad=2.62p ps=16.49u pd=16.49u
-XMGX6C gx6b tapl gx6m VSS sg13_lv_nmos w=11.91u l=0.13u ng=5 as=2.62p ad=2.62p ps=16.49u pd=16.49u
-XMGX6D gx6m CR6 VSS VSS sg13_lv_nmos w=11.91u l=0.13u ng=5 as=2.62p ad=2.62p ps=16.49u pd=16.49u
-XMGX6E GX6 gx6b VSS VSS sg13_lv_nmos w=20.43u l=0.13u ng=9 as=4.222p ad=4.222p ps=26.42u pd=26.42u
-XMGX6F GX6 gx6b VDDA VDDA sg13_lv_pmos w=40.86u l=0.13u ng=17 as=8.124p ad=8.124p ps=50.02u pd=50.02u
+XMGX6A gx6b tapl VDDA VDDA sg13_lv_pmos w=10.70u l=0.13u ng=5 as=2.354p ad=2.354p ps=15.04u pd=15.04u
+XMGX6B gx6b CR6 VDDA VDDA sg13_lv_pmos w=10.70u l=0.13u ng=5 as=2.354p ad=2.354p ps=15.04u pd=15.04u
+XMGX6C gx6b tapl gx6m VSS sg13_lv_nmos w=9.57u l=0.13u ng=4 as=2.536p ad=1.818p ps=16.48u pd=11.09u
+XMGX6D gx6m CR6 VSS VSS sg13_lv_nmos w=9.57u l=0.13u ng=4 as=2.536p ad=1.818p ps=16.48u pd=11.09u
+XMGX6E GX6 gx6b VSS VSS sg13_lv_nmos w=18.34u l=0.13u ng=8 as=4.172p ad=3.485p ps=26.56u pd=21.38u
+XMGX6F GX6 gx6b VDDA VDDA sg13_lv_pmos w=38.32u l=0.13u ng=16 as=7.999p ad=7.281p ps=49.79u pd=44.4u
 CGX6B gx6b VSS 1.5f  ; estimate
 CGX6W GX6 VSS 30f  ; estimate: route to the DAC
 
 * GX5, about 149 fF
-XMGX5A gx5b tapl VDDA VDDA sg13_lv_pmos w=6.98u l=0.13u ng=3 as=1.675p ad=1.675p ps=10.75u pd=10.75u
-XMGX5B gx5b CR5 VDDA VDDA sg13_lv_pmos w=6.98u l=0.13u ng=3 as=1.675p ad=1.675p ps=10.75u pd=10.75u
-XMGX5C gx5b tapl gx5m VSS sg13_lv_nmos w=6.98u l=0.13u ng=3 as=1.675p ad=1.675p ps=10.75u pd=10.75u
-XMGX5D gx5m CR5 VSS VSS sg13_lv_nmos w=6.98u l=0.13u ng=3 as=1.675p ad=1.675p ps=10.75u pd=10.75u
-XMGX5E GX5 gx5b VSS VSS sg13_lv_nmos w=11.80u l=0.13u ng=5 as=2.596p ad=2.596p ps=16.36u pd=16.36u
-XMGX5F GX5 gx5b VDDA VDDA sg13_lv_pmos w=23.60u l=0.13u ng=10 as=5.192p ad=4.484p ps=32.72u pd=27.4u
+XMGX5A gx5b tapl VDDA VDDA sg13_lv_pmos w=6.56u l=0.13u ng=3 as=1.574p ad=1.574p ps=10.19u pd=10.19u
+XMGX5B gx5b CR5 VDDA VDDA sg13_lv_pmos w=6.56u l=0.13u ng=3 as=1.574p ad=1.574p ps=10.19u pd=10.19u
+XMGX5C gx5b tapl gx5m VSS sg13_lv_nmos w=6.11u l=0.13u ng=3 as=1.466p ad=1.466p ps=9.587u pd=9.587u
+XMGX5D gx5m CR5 VSS VSS sg13_lv_nmos w=6.11u l=0.13u ng=3 as=1.466p ad=1.466p ps=9.587u pd=9.587u
+XMGX5E GX5 gx5b VSS VSS sg13_lv_nmos w=11.08u l=0.13u ng=5 as=2.438p ad=2.438p ps=15.5u pd=15.5u
+XMGX5F GX5 gx5b VDDA VDDA sg13_lv_pmos w=22.68u l=0.13u ng=10 as=4.99p ad=4.309p ps=31.62u pd=26.48u
 CGX5B gx5b VSS 1.5f  ; estimate
 CGX5W GX5 VSS 30f  ; estimate: route to the DAC
 
 * GX4, about 94 fF
-XMGX4A gx4b tapl VDDA VDDA sg13_lv_pmos w=4.51u l=0.13u ng=2 as=1.533p ad=0.8569p ps=10.38u pd=5.27u
-XMGX4B gx4b CR4 VDDA VDDA sg13_lv_pmos w=4.51u l=0.13u ng=2 as=1.533p ad=0.8569p ps=10.38u pd=5.27u
-XMGX4C gx4b tapl gx4m VSS sg13_lv_nmos w=4.51u l=0.13u ng=2 as=1.533p ad=0.8569p ps=10.38u pd=5.27u
-XMGX4D gx4m CR4 VSS VSS sg13_lv_nmos w=4.51u l=0.13u ng=2 as=1.533p ad=0.8569p ps=10.38u pd=5.27u
-XMGX4E GX4 gx4b VSS VSS sg13_lv_nmos w=7.48u l=0.13u ng=3 as=1.795p ad=1.795p ps=11.41u pd=11.41u
-XMGX4F GX4 gx4b VDDA VDDA sg13_lv_pmos w=14.97u l=0.13u ng=6 as=3.593p ad=2.844p ps=22.84u pd=17.25u
+XMGX4A gx4b tapl VDDA VDDA sg13_lv_pmos w=4.42u l=0.13u ng=2 as=1.503p ad=0.8398p ps=10.2u pd=5.18u
+XMGX4B gx4b CR4 VDDA VDDA sg13_lv_pmos w=4.42u l=0.13u ng=2 as=1.503p ad=0.8398p ps=10.2u pd=5.18u
+XMGX4C gx4b tapl gx4m VSS sg13_lv_nmos w=4.29u l=0.13u ng=2 as=1.459p ad=0.8151p ps=9.94u pd=5.05u
+XMGX4D gx4m CR4 VSS VSS sg13_lv_nmos w=4.29u l=0.13u ng=2 as=1.459p ad=0.8151p ps=9.94u pd=5.05u
+XMGX4E GX4 gx4b VSS VSS sg13_lv_nmos w=7.30u l=0.13u ng=3 as=1.752p ad=1.752p ps=11.17u pd=11.17u
+XMGX4F GX4 gx4b VDDA VDDA sg13_lv_pmos w=14.75u l=0.13u ng=6 as=3.54p ad=2.803p ps=22.55u pd=17.03u
 CGX4B gx4b VSS 1.5f  ; estimate
 CGX4W GX4 VSS 30f  ; estimate: route to the DAC
 
 * GX3, about 68 fF
-XMGX3A gx3b tapl VDDA VDDA sg13_lv_pmos w=3.31u l=0.13u ng=2 as=1.125p ad=0.6289p ps=7.98u pd=4.07u
-XMGX3B gx3b CR3 VDDA VDDA sg13_lv_pmos w=3.31u l=0.13u ng=2 as=1.125p ad=0.6289p ps=7.98u pd=4.07u
-XMGX3C gx3b tapl gx3m VSS sg13_lv_nmos w=3.31u l=0.13u ng=2 as=1.125p ad=0.6289p ps=7.98u pd=4.07u
-XMGX3D gx3m CR3 VSS VSS sg13_lv_nmos w=3.31u l=0.13u ng=2 as=1.125p ad=0.6289p ps=7.98u pd=4.07u
-XMGX3E GX3 gx3b VSS VSS sg13_lv_nmos w=5.38u l=0.13u ng=3 as=1.291p ad=1.291p ps=8.613u pd=8.613u
-XMGX3F GX3 gx3b VDDA VDDA sg13_lv_pmos w=10.76u l=0.13u ng=5 as=2.367p ad=2.367p ps=15.11u pd=15.11u
+XMGX3A gx3b tapl VDDA VDDA sg13_lv_pmos w=3.43u l=0.13u ng=2 as=1.166p ad=0.6517p ps=8.22u pd=4.19u
+XMGX3B gx3b CR3 VDDA VDDA sg13_lv_pmos w=3.43u l=0.13u ng=2 as=1.166p ad=0.6517p ps=8.22u pd=4.19u
+XMGX3C gx3b tapl gx3m VSS sg13_lv_nmos w=3.56u l=0.13u ng=2 as=1.21p ad=0.6764p ps=8.48u pd=4.32u
+XMGX3D gx3m CR3 VSS VSS sg13_lv_nmos w=3.56u l=0.13u ng=2 as=1.21p ad=0.6764p ps=8.48u pd=4.32u
+XMGX3E GX3 gx3b VSS VSS sg13_lv_nmos w=5.64u l=0.13u ng=3 as=1.354p ad=1.354p ps=8.96u pd=8.96u
+XMGX3F GX3 gx3b VDDA VDDA sg13_lv_pmos w=10.92u l=0.13u ng=5 as=2.402p ad=2.402p ps=15.3u pd=15.3u
 CGX3B gx3b VSS 1.5f  ; estimate
 CGX3W GX3 VSS 30f  ; estimate: route to the DAC
 
 * GX2, about 55 fF
-XMGX2A gx2b tapl VDDA VDDA sg13_lv_pmos w=2.71u l=0.13u ng=2 as=0.9214p ad=0.5149p ps=6.78u pd=3.47u
-XMGX2B gx2b CR2 VDDA VDDA sg13_lv_pmos w=2.71u l=0.13u ng=2 as=0.9214p ad=0.5149p ps=6.78u pd=3.47u
-XMGX2C gx2b tapl gx2m VSS sg13_lv_nmos w=2.71u l=0.13u ng=2 as=0.9214p ad=0.5149p ps=6.78u pd=3.47u
-XMGX2D gx2m CR2 VSS VSS sg13_lv_nmos w=2.71u l=0.13u ng=2 as=0.9214p ad=0.5149p ps=6.78u pd=3.47u
-XMGX2E GX2 gx2b VSS VSS sg13_lv_nmos w=4.33u l=0.13u ng=2 as=1.472p ad=0.8227p ps=10.02u pd=5.09u
-XMGX2F GX2 gx2b VDDA VDDA sg13_lv_pmos w=8.67u l=0.13u ng=4 as=2.298p ad=1.647p ps=15.12u pd=10.19u
+XMGX2A gx2b tapl VDDA VDDA sg13_lv_pmos w=2.85u l=0.13u ng=2 as=0.969p ad=0.5415p ps=7.06u pd=3.61u
+XMGX2B gx2b CR2 VDDA VDDA sg13_lv_pmos w=2.85u l=0.13u ng=2 as=0.969p ad=0.5415p ps=7.06u pd=3.61u
+XMGX2C gx2b tapl gx2m VSS sg13_lv_nmos w=3.18u l=0.13u ng=2 as=1.081p ad=0.6042p ps=7.72u pd=3.94u
+XMGX2D gx2m CR2 VSS VSS sg13_lv_nmos w=3.18u l=0.13u ng=2 as=1.081p ad=0.6042p ps=7.72u pd=3.94u
+XMGX2E GX2 gx2b VSS VSS sg13_lv_nmos w=4.67u l=0.13u ng=2 as=1.588p ad=0.8873p ps=10.7u pd=5.43u
+XMGX2F GX2 gx2b VDDA VDDA sg13_lv_pmos w=9.00u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u
 CGX2B gx2b VSS 1.5f  ; estimate
 CGX2W GX2 VSS 30f  ; estimate: route to the DAC
 
 * GX1, about 48 fF
-XMGX1A gx1b tapl VDDA VDDA sg13_lv_pmos w=2.41u l=0.13u ng=1 as=0.8194p ad=0.8194p ps=5.5u pd=5.5u
-XMGX1B gx1b CR1 VDDA VDDA sg13_lv_pmos w=2.41u l=0.13u ng=1 as=0.8194p ad=0.8194p ps=5.5u pd=5.5u
-XMGX1C gx1b tapl gx1m VSS sg13_lv_nmos w=2.41u l=0.13u ng=1 as=0.8194p ad=0.8194p ps=5.5u pd=5.5u
-XMGX1D gx1m CR1 VSS VSS sg13_lv_nmos w=2.41u l=0.13u ng=1 as=0.8194p ad=0.8194p ps=5.5u pd=5.5u
-XMGX1E GX1 gx1b VSS VSS sg13_lv_nmos w=3.80u l=0.13u ng=2 as=1.292p ad=0.722p ps=8.96u pd=4.56u
-XMGX1F GX1 gx1b VDDA VDDA sg13_lv_pmos w=7.60u l=0.13u ng=4 as=2.014p ad=1.444p ps=13.52u pd=9.12u
+XMGX1A gx1b tapl VDDA VDDA sg13_lv_pmos w=2.68u l=0.13u ng=2 as=0.9112p ad=0.5092p ps=6.72u pd=3.44u
+XMGX1B gx1b CR1 VDDA VDDA sg13_lv_pmos w=2.68u l=0.13u ng=2 as=0.9112p ad=0.5092p ps=6.72u pd=3.44u
+XMGX1C gx1b tapl gx1m VSS sg13_lv_nmos w=2.92u l=0.13u ng=2 as=0.9928p ad=0.5548p ps=7.2u pd=3.68u
+XMGX1D gx1m CR1 VSS VSS sg13_lv_nmos w=2.92u l=0.13u ng=2 as=0.9928p ad=0.5548p ps=7.2u pd=3.68u
+XMGX1E GX1 gx1b VSS VSS sg13_lv_nmos w=4.17u l=0.13u ng=2 as=1.418p ad=0.7923p ps=9.7u pd=4.93u
+XMGX1F GX1 gx1b VDDA VDDA sg13_lv_pmos w=8.13u l=0.13u ng=4 as=2.154p ad=1.545p ps=14.32u pd=9.65u
 CGX1B gx1b VSS 1.5f  ; estimate
 CGX1W GX1 VSS 30f  ; estimate: route to the DAC
 
 * GX0, about 45 fF
-XMGX0A gx0b tapl VDDA VDDA sg13_lv_pmos w=2.26u l=0.13u ng=1 as=0.7684p ad=0.7684p ps=5.2u pd=5.2u
-XMGX0B gx0b CR0 VDDA VDDA sg13_lv_pmos w=2.26u l=0.13u ng=1 as=0.7684p ad=0.7684p ps=5.2u pd=5.2u
-XMGX0C gx0b tapl gx0m VSS sg13_lv_nmos w=2.26u l=0.13u ng=1 as=0.7684p ad=0.7684p ps=5.2u pd=5.2u
-XMGX0D gx0m CR0 VSS VSS sg13_lv_nmos w=2.26u l=0.13u ng=1 as=0.7684p ad=0.7684p ps=5.2u pd=5.2u
-XMGX0E GX0 gx0b VSS VSS sg13_lv_nmos w=3.54u l=0.13u ng=2 as=1.204p ad=0.6726p ps=8.44u pd=4.3u
-XMGX0F GX0 gx0b VDDA VDDA sg13_lv_pmos w=7.08u l=0.13u ng=3 as=1.699p ad=1.699p ps=10.88u pd=10.88u
+XMGX0A gx0b tapl VDDA VDDA sg13_lv_pmos w=2.54u l=0.13u ng=2 as=0.8636p ad=0.4826p ps=6.44u pd=3.3u
+XMGX0B gx0b CR0 VDDA VDDA sg13_lv_pmos w=2.54u l=0.13u ng=2 as=0.8636p ad=0.4826p ps=6.44u pd=3.3u
+XMGX0C gx0b tapl gx0m VSS sg13_lv_nmos w=2.83u l=0.13u ng=2 as=0.9622p ad=0.5377p ps=7.02u pd=3.59u
+XMGX0D gx0m CR0 VSS VSS sg13_lv_nmos w=2.83u l=0.13u ng=2 as=0.9622p ad=0.5377p ps=7.02u pd=3.59u
+XMGX0E GX0 gx0b VSS VSS sg13_lv_nmos w=3.96u l=0.13u ng=2 as=1.346p ad=0.7524p ps=9.28u pd=4.72u
+XMGX0F GX0 gx0b VDDA VDDA sg13_lv_pmos w=7.62u l=0.13u ng=4 as=2.019p ad=1.448p ps=13.55u pd=9.14u
 CGX0B gx0b VSS 1.5f  ; estimate
 CGX0W GX0 VSS 30f  ; estimate: route to the DAC
 
