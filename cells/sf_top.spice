@@ -24,6 +24,5 @@ Xfollower OUTP OUTN FOP FON PB VDDA VSS sf_follower
 Cwire_outp OUTP VSS 20f
 Cwire_outn OUTN VSS 20f
 Cwire_vcm VCM VSS 30f
-Cwire_gr GR VSS 15f
 
 .ends sf_top
