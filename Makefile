@@ -9,7 +9,7 @@ STIMULI := $(BUILD)/stim/function.txt $(BUILD)/stim/stopband.txt $(BUILD)/stim/i
 COSIM := $(BUILD)/cosim/sequencer.vvp
 RTL := rtl/sf_clock_gate.sv rtl/sf_sequencer.sv
 
-.PHONY: all test function signoff clean
+.PHONY: all test function signoff plots clean
 
 all: $(TAP_TABLES) $(STIMULI) $(COSIM)
 
@@ -33,6 +33,10 @@ test: all
 
 function: all
 	signoff sim signoff/screenfilter.toml function --corner tt
+	@cat $(BUILD)/signoff/screenfilter.sim.function/spec/function/tt/post.log
+
+plots:
+	$(PYTHON) tools/plots.py
 
 signoff: all
 	signoff run signoff/screenfilter.toml

@@ -210,8 +210,9 @@ def measure(name, folder):
             raise MeasureError(f"frame {index}: the run ends at {times[-1] * 1e9:.1f} ns, before its sample")
         if float(np.interp(moment, times, valid)) < 0.5:
             raise MeasureError(f"frame {index}: VALID is low at its sample ({moment * 1e9:.1f} ns)")
-    for index, value in enumerate(samples):
-        print(f"frames: frame {index} {plan[index]} held {value * 1e3:.4f} mV")
+    for index, (frame, value) in enumerate(zip(plan, samples)):
+        tone = f"{frame.freq_hz / 1e6:g} MHz at {frame.phase_deg:g} deg" if frame.toned else "no tone"
+        print(f"frames: frame {index:2d}, {tone}, CM {frame.cm_offset_v * 1e3:+.0f} mV: held {value * 1e3:9.4f} mV")
     figures = figures_for(name, plan, samples)
     figures["cpu_s"] = analysis_seconds(Path(folder) / "run.log")
     return figures

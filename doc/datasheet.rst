@@ -1,0 +1,159 @@
+screenfilter datasheet
+======================
+
+screenfilter samples one bin of a DC to 120 MHz IF every 130 ns. The differential input
+charges a hold bank through a conductance DAC whose code and sign change every 4 ns, so the
+held sample is a 32-tap FIR of the input, set by a table that you load serially. The bank is
+reset once per frame, so no sample remembers an earlier frame.
+
+The IP is in IHP SG13G2 and runs from one supply for the analog blocks (VDDA) and one for
+the sequencer (VDDD), both 1.08 to 1.32 V, at -40 to 85 C.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - INP, INN
+     - in
+     - differential input, common mode VCM +/- 20 mV, full scale 100 mV peak differential,
+       from a 50 Ohm source per side
+   * - FOP, FON
+     - out
+     - source-follower outputs, about 0.73 to 0.98 V, for a sampler of 0.5 pF per side
+       behind a transmission gate
+   * - VCM
+     - out
+     - 0.30 V common-mode reference (0.293 to 0.314 V over the corners); the input driver
+       takes its common mode from it
+   * - IBIAS
+     - in
+     - 20 uA bias current into the pin
+   * - BSEL[4:0]
+     - in
+     - bank select, static; tie high for the full 7.75 pF bank that every table assumes
+   * - clk
+     - in
+     - 500 MHz clock of the sequencer
+   * - rst_n
+     - in
+     - asynchronous reset, clears the tap table
+   * - load, sdi
+     - in
+     - serial table load: one bit per clock while ``load`` is high
+   * - run
+     - in
+     - frames run while it is high; sampled once per frame
+   * - hold
+     - out
+     - high while the next stage must hold the follower output
+   * - valid
+     - out
+     - high with ``hold`` when the held sample comes from a whole frame with the loaded
+       table
+   * - sdo
+     - out
+     - end of the serial table register
+   * - VDDA, VDDD, VSS
+     - supply
+     - analog supply, sequencer supply, ground
+
+Operation
+---------
+
+A frame has 65 slots of 2 ns. Each of the 32 taps conducts for one slot with its code on the
+through path (sign 0) or the cross path (sign 1), and every DAC branch then stays open for
+one slot. The last slot resets the bank to VCM for 1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Half-slot (1 ns)
+     - Event
+   * - 4i to 4i+2, i = 0 to 31
+     - tap i conducts
+   * - 4i+3
+     - the code of tap i+1 is set up on the switch drivers
+   * - 127
+     - ``hold`` rises; hold the follower output now
+   * - 128 to 129
+     - bank reset
+   * - 64 of the next frame
+     - ``hold`` falls; the next stage tracks again
+
+``run`` and ``load`` are sampled on the rising clock edge that opens the reset slot
+(half-slot 128). A frame runs only if ``run`` was high and ``load`` low at that edge, and a
+frame once started completes. ``valid`` is asserted with ``hold`` only for a frame that ran
+with ``load`` low at every one of its edges. Taps never conduct while ``load`` is high.
+
+Loading a table
+---------------
+
+A table has exactly 32 nine-bit words: bit 8 is the mixer sign, bits 7 to 0 the code. Raise
+``load`` and shift 288 bits into ``sdi``, word 0 first and each word's sign bit first, one bit
+per rising clock edge. The first frame accepted after ``load`` falls uses the new table.
+
+Tap tables
+----------
+
+``tools/taps.py`` writes the tables (``make`` builds them into ``build/taps``):
+
+1. It designs a 63-tap linear-phase Kaiser low-pass at the 250 MHz tap rate and converts it
+   to a 32-tap minimum-phase prototype.
+2. For a band-pass bin it weights the taps by cos(2 pi Fc t) and puts the sign on the mixer.
+3. It runs the alpha recursion backwards from the last tap, alpha = h / prod(1 - alpha) over
+   the later taps, with the gain set by bisection so that the largest alpha is that of code
+   255.
+4. It picks for each tap the code whose alpha is nearest, with the exact slot kernel: the
+   branch-node charge shared at the start of the tap, then RC charging through the DAC
+   conductance, the 50 Ohm source and the switch over the conduction window.
+5. It repeats this over Kaiser beta, cutoff and the RC used for the design, and keeps the
+   table with the best worst-case stop-band at RC factors 0.80, 1.00 and 1.27, with the
+   5 MHz gain above -2.5 dB and the 7 MHz loss above 3.3 dB at each.
+
+The 6 MHz low-pass bin uses a 5.0 MHz cutoff, Kaiser beta 10.0, designed at 1.1 times the
+nominal RC. On the tool's own kernel it reaches 44.4, 47.2 and 43.9 dB at the three RC
+factors. The 31.25 MHz bin uses the same prototype.
+
+The tables differ from the filter published in the dissertation the design rests on (Sinha,
+2017, Section 2.2.2) in these ways:
+
+- The prototype is a Kaiser window converted to minimum phase, not a convex optimisation
+  with spectral factorisation.
+- Alpha comes from the exact exponential of each slot, 1 - exp(-T/RC), not T/RC, and
+  includes the branch charge that return-to-infinity shares at every tap.
+- The bank is reset every frame, so the filter is a pure FIR; the recursive term of the
+  published response (the product of 1 - alpha over a period) does not appear.
+- Codes are 8 bits with the sign on the mixer, chosen by nearest alpha.
+- The table is designed against the RC spread of the corners, not at nominal RC.
+
+Performance
+-----------
+
+PERFORMANCE_TABLE
+
+Noise is an estimate from .noise: ngspice has no periodic noise analysis, and its devices are
+silent in transient. For every configuration of the frame (each tap's code, the reset and
+the hold state) the bench runs .noise at the bank and an AC analysis of the follower. It
+weights each bank spectrum by the follower's normalised transfer, integrates to 20 GHz,
+takes the hold state's figure as the fast part that is present at the sample instant,
+carries the rest through the taps with their alphas, and adds the two. The same run checks
+that one rppd unit makes the thermal noise of its resistance.
+
+Power is the VDDA power of the analog blocks on transistors, averaged over two whole frames
+of the 6 MHz low-pass table at tt, plus the sequencer's power from OpenSTA on its Yosys
+netlist with the typical Liberty and activities from an RTL simulation of two running
+frames. The sequencer figure has no clock tree or wiring.
+
+Limitations
+-----------
+
+No block is laid out, so every figure is from the schematic with estimated wire loads. The
+specification requires the stop-band, image, DNL and agreement rows on extracted
+transistors; they stand in ``signoff/pending`` until the DAC is drawn and extracted. The
+real-number model, the sequencer's self-checking bench, its OpenROAD flow and the planted
+faults are not built yet.
