@@ -5,6 +5,9 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rundata  # noqa: E402
+
 DATA_NAME = "dnl_conductance.txt"
 CODES = (0, 127, 128, 255)
 
@@ -16,23 +19,13 @@ COLUMNS = {
 }
 
 
-class DnlError(Exception):
-    pass
+DnlError = rundata.RunDataError
 
 
 def read_conductances(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise DnlError(f"cannot read {path}: {error.strerror}") from error
-
-    if not lines:
-        raise DnlError(f"{path} is empty")
-    header = lines[0]
+    header, *rows = rundata.read_rows(path)
     if len(header) != 3 or header[1:] != list(COLUMNS):
         raise DnlError(f"{path}: unexpected header {' '.join(header)}")
-    rows = lines[1:]
     if len(rows) != 8:
         raise DnlError(f"{path}: expected 8 sweep points, found {len(rows)}")
 
@@ -69,12 +62,8 @@ def worst_dnl(groups):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    path = os.path.join(run_dir, DATA_NAME)
     try:
+        path = os.path.join(rundata.run_folder(), DATA_NAME)
         groups = read_conductances(path)
         worst, results = worst_dnl(groups)
     except DnlError as error:

@@ -5,29 +5,21 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rundata  # noqa: E402
+
 DATA_NAME = "drivers_lines.txt"
 HEADER = ["line", "ontime_ps", "rise_ps", "fall_ps"]
 LINES = [f"g{path}{bit}" for path in "tx" for bit in range(7, -1, -1)]
 
 
-class LinesError(Exception):
-    pass
+LinesError = rundata.RunDataError
 
 
 def read_lines(path):
-    try:
-        with open(path) as handle:
-            rows = [row.split() for row in handle if row.strip()]
-    except OSError as error:
-        raise LinesError(f"cannot read {path}: {error.strerror}") from error
-
-    if not rows:
-        raise LinesError(f"{path} is empty")
-    if rows[0] != HEADER:
-        raise LinesError(f"{path}: unexpected header {' '.join(rows[0])}")
-
+    rows = rundata.read_rows(path, HEADER)
     figures = {}
-    for number, fields in enumerate(rows[1:], start=2):
+    for number, fields in enumerate(rows, start=2):
         if len(fields) != 4:
             raise LinesError(f"{path}: row {number} has {len(fields)} fields")
         name = fields[0]
@@ -60,13 +52,9 @@ def spreads(figures):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    path = os.path.join(run_dir, DATA_NAME)
-    print(f"reading {path}")
     try:
+        path = os.path.join(rundata.run_folder(), DATA_NAME)
+        print(f"reading {path}")
         figures = read_lines(path)
     except LinesError as error:
         print(f"error: {error}", file=sys.stderr)
