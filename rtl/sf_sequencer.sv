@@ -25,6 +25,7 @@ module sf_sequencer (
     logic [TAPS-1:0] pointer;
     logic [8:0] staged;
     logic [8:0] selected;
+    logic       table_loaded;
     logic       frame_active;
     logic       frame_dirty;
     logic       frame_good;
@@ -66,14 +67,26 @@ module sf_sequencer (
     end
 
     // Stage tap i+1 during tap i, and tap 0 on entering the reset slot
+    //
+    // The reset leaves the counter in slot 0, past the point where tap 0 is
+    // staged, so the pointer restarts at tap 1.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            pointer <= 32'd1;
+            pointer <= 32'd2;
             staged  <= '0;
         end else if (next_slot == LAST_SLOT || (next_slot[0] && next_slot < 7'd62)) begin
             staged  <= selected;
             pointer <= {pointer[TAPS-2:0], pointer[TAPS-1]};
         end
+    end
+
+    // Note a load since reset
+    //
+    // The reset clears the tap register, so no frame may start on the cleared
+    // table until a new one has been shifted in.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)    table_loaded <= 1'b0;
+        else if (load) table_loaded <= 1'b1;
     end
 
     // Accept run at the frame boundary, where tap 0 is staged
@@ -82,7 +95,7 @@ module sf_sequencer (
             frame_active <= 1'b0;
             frame_dirty  <= 1'b0;
         end else if (next_slot == LAST_SLOT) begin
-            frame_active <= run && !load;
+            frame_active <= run && !load && table_loaded;
             frame_dirty  <= 1'b0;
         end else if (load) begin
             frame_dirty  <= 1'b1;
