@@ -84,6 +84,18 @@ Loop-gain bench
 Sequencer and benches
 ---------------------
 
+Tap pointer after reset
+   The one-hot tap pointer reset to tap 0 while the slot counter reset into tap 0's slot,
+   so every later prefetch took the word before the one intended and each tap ran with
+   the previous tap's code (tap 0 with word 31). The load test compared only the loaded
+   register and could not see it. The pointer now resets to tap 1, and the timing
+   testbench checks TH and CR against an independent model of the slot table at every
+   half-slot. Whole-scanner figures made before the fix are not used.
+
+Frames on a cleared table
+   After a reset, frames with ``run`` high were accepted and marked VALID on the cleared,
+   all-zero table. A frame now needs a table shifted in since the reset.
+
 Reset at time zero
    The co-simulation wrapper started with its reset already low, so the asynchronous
    reset saw no edge and every register stayed unknown. The wrapper now pulses the

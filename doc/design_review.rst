@@ -136,11 +136,15 @@ Cases from the second reading
      - serious
      - ``run`` is sampled only at the frame boundary, where tap 0 is staged; a started
        frame completes; VALID requires ``run`` accepted for that frame.
-     - Sequencer bench with ``run`` changing at every slot (not built yet, pending).
+     - ``tests/test_sequencer_timing.py``: ``run`` rises and falls at each of the 65
+       slots and takes random values for 40 frames; a planted bug that samples ``run`` at
+       every edge must fail it.
    * - S4
      - A load that ends at the frame boundary leaves tap 0 staged before the last shift,
        yet the frame was marked VALID.
      - serious
      - The frame is accepted at the same edge that stages tap 0, and only when ``load``
        is low there; a frame with ``load`` high at any edge is not VALID.
-     - Sequencer bench ending loads at all 65 slot positions (not built yet, pending).
+     - ``tests/test_sequencer_timing.py``: loads end at each of the 65 slots and the
+       first VALID frame's taps are checked against the new table; a planted bug that
+       ignores ``load`` at the frame boundary must fail it.
