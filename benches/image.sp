@@ -10,7 +10,9 @@
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
 
 * Tolerances sit well under the frame floor; tighter ones cost three times the CPU.
-.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* rshunt gives the floating bank a 1 TOhm path, without which the operating point
+* fails at 27 C and below.
+.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 rshunt=1e12
 .save v(sop) v(son) v(valid_a) v(error_a)
 
 .control

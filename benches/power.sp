@@ -9,7 +9,9 @@
 .model stimulus_model filesource(file="$ROOT/build/stim/function.txt" amploffset=[0 0] amplscale=[1 1]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
 
-.options method=gear reltol=1e-4
+* rshunt gives the floating bank a 1 TOhm path, without which the operating point
+* fails at 27 C and below.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

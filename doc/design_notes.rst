@@ -114,8 +114,16 @@ CPU time of the whole scanner
    With reltol 1e-4 and gear integration one frame took 150 CPU seconds (the function
    bench took 22 CPU minutes), because device evaluation at about 43 time points per
    nanosecond dominates. With reltol 1e-3, abstol 1e-10, vntol 1e-5 and chgtol 1e-13
-   one frame takes about 48 CPU seconds. The frame floor printed by each bench shows
-   that these tolerances stay well under the smallest tone.
+   one frame takes about 48 CPU seconds. At tt the function bench's gain moved by
+   0.015 dB between the two settings, and the frame floor printed by each bench stays
+   at least 47 dB under the smallest tone it measures.
+
+Operating point of the whole scanner
+   With every DAC branch and reset switch open, the bank nodes have no DC path but the
+   leakage of open switches. At 27 C and below gmin and source stepping failed and
+   ngspice fell back to a transient operating point. The whole-scanner decks set
+   ``rshunt=1e12``, a 1 TOhm path from every node, whose time constant on the bank is
+   several seconds, and the operating point now converges directly.
 
 Branch charge in the tap tool
    Each branch node holds 14 to 290 fF, which it shares with the bank when its switch
