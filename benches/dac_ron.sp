@@ -56,9 +56,7 @@ xdut inp inn outp outn gt gt gt gt gt gt gt gt gx gx gx gx gx gx gx gx 0 sf_dac
 .meas dc hi_n7 max par('(v(xdut.n7)-{vbank})/(v(inn)-v(xdut.n7))')
 .meas dc lo_n7 min par('(v(xdut.n7)-{vbank})/(v(inn)-v(xdut.n7))')
 
-* figures in percent of R
-.meas dc ron_ratio_spread_pct param='100*(max(max(max(max(hi_p0,hi_p1),max(hi_p2,hi_p3)),max(max(hi_p4,hi_p5),max(hi_p6,hi_p7))),max(max(max(hi_n0,hi_n1),max(hi_n2,hi_n3)),max(max(hi_n4,hi_n5),max(hi_n6,hi_n7))))-min(min(min(min(lo_p0,lo_p1),min(lo_p2,lo_p3)),min(min(lo_p4,lo_p5),min(lo_p6,lo_p7))),min(min(min(lo_n0,lo_n1),min(lo_n2,lo_n3)),min(min(lo_n4,lo_n5),min(lo_n6,lo_n7)))))'
-.meas dc unit_ron_pct param='100*max(hi_p4,hi_n4)'
+* Ron/R per bit; tools/ron.py takes the spread and the unit figure
 
 .control
 set num_threads=1

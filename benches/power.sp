@@ -48,7 +48,7 @@ end
 let analog_mw = analog_w * 1000
 print analog_mw
 print vdda_v
-rusage totalcputime
+rusage time
 .endc
 
 .end

@@ -27,6 +27,7 @@ No. of Data Rows : 4321
 analog_w            =  1.234000e-03 from=  1.340000e-07 to=  3.940000e-07
 analog_mw = 1.234000e+00
 vdda_v = 1.200000e+00
+Total analysis time (seconds) = 345.6
 """
 
 # 1 ps units, a toggles every 1 ns from 0 to 10 ns, bus bit 1 stays high
@@ -163,6 +164,14 @@ def test_missing_tool_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     assert power.main() == 1
     assert "yosys is not on PATH" in capsys.readouterr().err
+
+
+def test_missing_analysis_time_fails(tmp_path, monkeypatch, capsys):
+    print("power: run folder without the deck's analysis time")
+    (tmp_path / "run.log").write_text(DECK_LOG.replace("Total analysis time (seconds) = 345.6\n", ""))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert power.main() == 1
+    assert "no analysis time" in capsys.readouterr().err
 
 
 def test_missing_deck_figure_fails(tmp_path, monkeypatch):

@@ -9,6 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import frames  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / "sf_clock_gate.sv", ROOT / "rtl" / "sf_sequencer.sv"]
 ACTIVITY_BENCH = ROOT / "tools" / "power_activity.sv"
@@ -333,12 +336,14 @@ def main():
         if not log.is_file():
             raise PowerError(f"{log} is missing")
         analog_mw = parse_figure(log.read_text(errors="replace"), "analog_mw")
+        cpu_s = frames.analysis_seconds(log)
         work = folder / "sequencer"
         work.mkdir(exist_ok=True)
         sequencer_mw = sequencer_power(work)
-    except PowerError as error:
+    except (PowerError, frames.MeasureError) as error:
         print(f"power: ERROR, {error}", file=sys.stderr)
         return 1
+    print(f"cpu_s = {cpu_s:.1f}")
     print(f"sequencer_mw = {sequencer_mw:.4f}")
     print(f"total_mw = {analog_mw + sequencer_mw:.4f}")
     return 0
