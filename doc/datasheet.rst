@@ -134,7 +134,140 @@ The tables differ from the filter published in the dissertation the design rests
 Performance
 -----------
 
-PERFORMANCE_TABLE
+The figures below are from the schematic with estimated wire loads, from ``signoff run
+signoff/screenfilter.toml`` in CI on commit 105ea58 (2026-12-20). Whole-scanner figures come
+from transient runs of the five analog blocks on transistors with the sequencer in
+co-simulation. No figure is from an extracted layout or from the model.
+
+.. list-table:: Specification rows
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Gain at 1.5 MHz, worst of input CM at VCM and VCM +/- 20 mV
+     - -3 to +1 dB
+     - -0.07 dB
+     - -0.64 dB
+     - +0.13 dB
+   * - Stop-band, worst of 25, 60 and 110 MHz
+     - at least 30 dB
+     - 40.4 dB
+     - 38.0 dB
+     - 40.8 dB
+   * - Attenuation at 25, 60, 110 MHz
+     -
+     - 40.4, 46.2, 43.4 dB
+     - 38.0, 47.1, 43.8 dB
+     - 40.8, 45.4, 42.6 dB
+   * - Gain at 5 MHz over 1.5 MHz
+     - at least -3 dB
+     - -1.85 dB
+     - -1.93 dB
+     - -1.73 dB
+   * - Loss at 7 MHz over 1.5 MHz
+     - at least 3 dB
+     - 3.89 dB
+     - 4.09 dB
+     - 3.64 dB
+   * - Image rejection, 31.25 MHz bin at 93.75 MHz
+     - at least 30 dB
+     - 43.1 dB
+     - 43.3 dB
+     - 41.1 dB
+   * - Major-carry DNL, worst of 40 seeds
+     - at most 1 LSB
+     -
+     - 0.86 LSB
+     -
+   * - Differential noise at the bank, 85 C (estimate from .noise)
+     - at most 65 uV rms
+     - 45.1 uV
+     - 45.7 uV
+     - 45.3 uV
+   * - Power: analog 0.91 mW plus sequencer 2.86 mW
+     - at most 5 mW
+     - 3.77 mW
+     -
+     -
+   * - Common-mode loop phase margin, worse of reset open and closed
+     - at least 45 deg
+     - 60.5 deg
+     - 61.5 deg
+     - 64.2 deg
+
+.. list-table:: Block figures (the project's own rows)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Ron/R spread across the eight bits
+     - at most 0.1 % of R
+     - below 1e-5 %
+     - below 1e-5 %
+     - below 1e-5 %
+   * - Unit switch Ron, bank side at 0.40 V
+     - at most 3 % of R_u
+     - 0.74 %
+     - 2.49 %
+     - 0.49 %
+   * - Conductance-weighted on-time spread, 16 lines
+     - at most 8 ps
+     - 1.8 ps
+     - 4.7 ps
+     - 2.2 ps
+   * - Rise plus fall spread, 16 lines
+     - at most 10 ps
+     - 1.5 ps
+     - 6.9 ps
+     - 6.7 ps
+   * - VCM
+     - 0.27 to 0.33 V
+     - 0.303 V
+     - 0.314 V
+     - 0.293 V
+   * - Differential charge left after the 1 ns reset
+     - at most 2 %
+     - 0.10 %
+     - 1.52 %
+     - 0.11 %
+   * - VCM recovery to 1 mV after the reset kick
+     - at most 130 ns
+     - 66.8 ns
+     - 59.3 ns
+     - 74.5 ns
+   * - Follower current-source Vds, OUTP at 0.40 V
+     - at least 100 mV
+     - 380 mV
+     - 178 mV
+     - 590 mV
+   * - Frame floor below the smallest tone, stopband bench
+     - at least 10 dB
+     - 82 dB
+     - 62 dB
+     - 87 dB
+   * - CPU seconds per run: function, stopband, image
+     - 900 s target
+     - 540, 725, 323 s
+     - 536, 736, 309 s
+     - 537, 731, 315 s
+
+The stretch row for 40 dB of stop-band is missed at slow_cold (38.0 dB), where the 25 MHz
+tone limits it. The tap tool alone predicts 43.9 dB at RC x1.27. The tool does not model the
+series bits' memory, switch charge injection or the follower, and the model will have to
+carry them; which of these sets the difference has not been measured.
+
+.. image:: img/lowpass_6mhz.png
+
+.. image:: img/bandpass_31mhz.png
+
+The plots are written by ``make plots`` (``tools/plots.py``) from the tap tool's responses
+and the held samples of the same run.
 
 Noise is an estimate from .noise: ngspice has no periodic noise analysis, and its devices are
 silent in transient. For every configuration of the frame (each tap's code, the reset and
@@ -147,7 +280,10 @@ that one rppd unit makes the thermal noise of its resistance.
 Power is the VDDA power of the analog blocks on transistors, averaged over two whole frames
 of the 6 MHz low-pass table at tt, plus the sequencer's power from OpenSTA on its Yosys
 netlist with the typical Liberty and activities from an RTL simulation of two running
-frames. The sequencer figure has no clock tree or wiring.
+frames. The sequencer figure has no clock tree or wiring. It is 2.86 mW, above the 2.5 mW
+that the plan gave the sequencer, and the drivers take more than the plan's 0.4 mW because
+the unit switch is 28 um (1.66 mW with every line switching at tt, 0.93 mW with one
+polarity); the total still meets the 5 mW row.
 
 Limitations
 -----------

@@ -65,3 +65,11 @@ def test_missing_and_garbled_results_fail(tmp_path):
     (tmp_path / "short.txt").write_text("1e3 1e-9\n")
     with pytest.raises(noise.NoiseError, match="columns"):
         noise.read_columns(tmp_path / "short.txt", 6)
+
+
+def test_operating_point_fallback_fails():
+    log = "Note: Starting true gmin stepping\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    assert "transient" in noise.simulation_problem(0, log)
+    assert noise.simulation_problem(0, "Doing analysis at TEMP = 85\n") is None
+    assert "exited" in noise.simulation_problem(1, "")
+    assert "error" in noise.simulation_problem(0, "Error: unknown subckt\n")

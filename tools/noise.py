@@ -110,6 +110,17 @@ def write_deck(path, configs, vdd, header, netlist):
 
 # Results
 
+def simulation_problem(returncode, log):
+    """Why the noise run cannot be used, or None."""
+    if returncode != 0:
+        return f"ngspice exited with {returncode}"
+    if "transient op" in log.lower():
+        return "an operating point fell back to a transient one"
+    if "error" in log.lower():
+        return "ngspice reported an error"
+    return None
+
+
 def read_columns(path, width):
     path = Path(path)
     if not path.is_file():
@@ -170,8 +181,9 @@ def main():
     print(f"noise: {len(configs)} configurations at {temp_c:g} C, {vdd:g} V")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     (folder / "noise.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower().replace("abstol", ""):
-        print("noise: error: ngspice failed, see noise.log", file=sys.stderr)
+    problem = simulation_problem(result.returncode, result.stdout + result.stderr)
+    if problem:
+        print(f"noise: error: {problem}, see noise.log", file=sys.stderr)
         return 1
 
     try:

@@ -37,7 +37,7 @@ def measured_levels(run_folder, name):
     return points
 
 
-def plot_bin(csv_path, run_folder, name, title, out):
+def plot_bin(csv_path, run_folder, name, title, out, source):
     labels, freqs, gains = read_response(csv_path)
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for index, label in enumerate(labels):
@@ -55,7 +55,8 @@ def plot_bin(csv_path, run_folder, name, title, out):
     axis.set_title(title, fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="upper right")
-    figure.tight_layout()
+    figure.text(0.01, 0.01, f"written by tools/plots.py from {source}", fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out)
     print(f"plots: wrote {out}")
 
@@ -65,14 +66,15 @@ def main(argv=None):
     parser.add_argument("--taps", default="build/taps")
     parser.add_argument("--run", default="build/signoff/screenfilter/spec", help="spec folder of a signoff run")
     parser.add_argument("--out", default="doc/img")
+    parser.add_argument("--source", default="a signoff run", help="the run named on the plots")
     args = parser.parse_args(argv)
     Path(args.out).mkdir(parents=True, exist_ok=True)
     plot_bin(Path(args.taps) / "lowpass_6mhz.csv", args.run, "stopband",
              "6 MHz low-pass bin: tap tool against the stopband bench",
-             Path(args.out) / "lowpass_6mhz.png")
+             Path(args.out) / "lowpass_6mhz.png", args.source)
     plot_bin(Path(args.taps) / "bandpass_31mhz.csv", args.run, "image",
              "31.25 MHz bin: tap tool against the image bench",
-             Path(args.out) / "bandpass_31mhz.png")
+             Path(args.out) / "bandpass_31mhz.png", args.source)
     return 0
 
 
