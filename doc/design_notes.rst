@@ -123,7 +123,9 @@ Operating point of the whole scanner
    leakage of open switches. At 27 C and below gmin and source stepping failed and
    ngspice fell back to a transient operating point. The whole-scanner decks set
    ``rshunt=1e12``, a 1 TOhm path from every node, whose time constant on the bank is
-   several seconds, and the operating point now converges directly.
+   several seconds, and the operating point now converges directly. The noise bench met
+   the same failure in its cold runs once it was made to reject a transient operating
+   point, and its decks set the same option.
 
 Branch charge in the tap tool
    Each branch node holds 14 to 290 fF, which it shares with the bank when its switch
