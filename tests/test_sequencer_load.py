@@ -1,10 +1,11 @@
 """Serial table load through the co-simulation wrapper"""
 
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from planted import patched_copy
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -17,13 +18,7 @@ def table_words():
 
 
 def run_wrapper(tmp_path, patch=None):
-    tree = tmp_path / "tree"
-    for source in SOURCES:
-        target = tree / source
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / source, target)
-    if patch:
-        subprocess.run(["patch", "-s", "-p1", "-i", str(CASES / patch)], cwd=tree, check=True)
+    tree = patched_copy(tmp_path, SOURCES, patch)
     table = tmp_path / "table.hex"
     table.write_text("".join(f"{word:03x}\n" for word in table_words()))
     program = tmp_path / "load.vvp"

@@ -2,12 +2,13 @@
 
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+
+from planted import patched_copy
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -55,13 +56,7 @@ def summary(text):
 
 
 def simulate(folder, patch=None):
-    tree = folder / "tree"
-    for source in SOURCES:
-        target = tree / source
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / source, target)
-    if patch:
-        subprocess.run(["patch", "-s", "-p1", "-i", str(CASES / patch)], cwd=tree, check=True)
+    tree = patched_copy(folder, SOURCES, patch)
     program = folder / "timing.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(tree / s) for s in SOURCES] + [str(BENCH)],
                    check=True)
