@@ -10,6 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rundata  # noqa: E402
+
 FRAME_S = 130e-9
 FIRST_FRAME_S = 4e-9
 # Sample 20 ns after HOLD rises at half-slot 127 of the frame.
@@ -44,8 +47,7 @@ PLANS = {
 }
 
 
-class MeasureError(ValueError):
-    pass
+MeasureError = rundata.RunDataError
 
 
 # Stimulus
@@ -84,17 +86,9 @@ def write_stimulus(name, path):
 
 def read_waveform(path):
     """Read wrdata columns: time and held differential, time and VALID, time and table error."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: waveform file is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable waveform ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != 6:
-        raise MeasureError(f"{path}: expected six columns, got {data.shape[1]} in {data.shape[0]} rows")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: waveform is not finite or time runs backwards")
+    data = rundata.load_columns(path, 6, min_rows=2)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
     if np.max(data[:, 5]) > 0.5:
         raise MeasureError(f"{path}: the sequencer flagged a table or output error")
     return data[:, 0], data[:, 1], data[:, 3]

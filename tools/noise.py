@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rundata  # noqa: E402
 import taps  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,8 +22,7 @@ POINTS_PER_DECADE = 20
 RPPD_OHM_PER_SQ_MIN, RPPD_OHM_PER_SQ_MAX = 200.0, 320.0
 
 
-class NoiseError(RuntimeError):
-    pass
+NoiseError = rundata.RunDataError
 
 
 # Configurations
@@ -123,16 +123,7 @@ def simulation_problem(returncode, log):
 
 
 def read_columns(path, width):
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"{path.name}: missing, the simulation did not finish")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise NoiseError(f"{path.name}: unreadable ({error})") from None
-    if data.shape[1] != width or data.shape[0] < 1 or not np.all(np.isfinite(data)):
-        raise NoiseError(f"{path.name}: expected {width} finite columns")
-    return data
+    return rundata.load_columns(path, width)
 
 
 def complex_pairs(data):

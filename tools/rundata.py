@@ -1,6 +1,7 @@
 """Run-folder tables for the post scripts"""
 
 import os
+from pathlib import Path
 
 
 class RunDataError(Exception):
@@ -28,3 +29,21 @@ def read_rows(path, header=None):
             raise RunDataError(f"{path}: unexpected header {' '.join(rows[0])}")
         rows = rows[1:]
     return rows
+
+
+def load_columns(path, width, min_rows=1):
+    """Numeric text columns as written by wrdata, all finite."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise RunDataError(f"{path}: file is missing, the simulation did not finish")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise RunDataError(f"{path}: unreadable ({error})") from None
+    if data.shape[1] != width or data.shape[0] < min_rows:
+        raise RunDataError(f"{path}: expected {width} columns in at least {min_rows} rows, got {data.shape[1]} in {data.shape[0]}")
+    if not np.all(np.isfinite(data)):
+        raise RunDataError(f"{path}: values are not finite")
+    return data
