@@ -2,12 +2,13 @@
 
 .subckt sf_dac INP INN OUTP OUTN GT7 GT6 GT5 GT4 GT3 GT2 GT1 GT0 GX7 GX6 GX5 GX4 GX3 GX2 GX1 GX0 VSS
 
-* Every switch is built from identical 1.75 x 0.13 um fingers. The bit 4 unit
-* has 16 fingers (28 um, Ron 2.5% of R_u at slow_cold with 0.40 V on the bank
-* side) and bit 0..3 switches have 1, 2, 4 and 8 fingers, so Ron/R is equal for
-* every bit and series-bit branches have no internal switch nodes that would
-* keep charge across the return slot. Drains face the branch node because the
-* inner diffusion of an even finger count is the smaller one.
+* Every switch is built from identical 2.2 x 0.13 um fingers. The bit 4 unit
+* has 16 fingers (35.2 um, Ron 2.6% of R_u at slow_cold with 0.425 V on the
+* bank side, the peak seen in the whole scanner) and bit 0..3 switches have 1,
+* 2, 4 and 8 fingers, so Ron/R is equal for every bit and series-bit branches
+* have no internal switch nodes that would keep charge across the return slot.
+* Drains face the branch node because the inner diffusion of an even finger
+* count is the smaller one.
 
 * P side resistors, bits 7..4 (units in parallel)
 XRP7A INP P7 VSS rppd w=0.7u l=26u b=0 $ unit: 9.6k typ, sigma(R)/R 0.43%
@@ -108,88 +109,88 @@ XRN0O N0_14 N0_15 VSS rppd w=0.7u l=26u b=0
 XRN0P N0_15 N0 VSS rppd w=0.7u l=26u b=0
 
 * P side through switches
-XMPT7A P7 GT7 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u $ unit: 16 fingers
-XMPT7B P7 GT7 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPT7C P7 GT7 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPT7D P7 GT7 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPT7E P7 GT7 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPT7F P7 GT7 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPT7G P7 GT7 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPT7H P7 GT7 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPT6A P6 GT6 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPT6B P6 GT6 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPT6C P6 GT6 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPT6D P6 GT6 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPT5A P5 GT5 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPT5B P5 GT5 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPT4A P4 GT4 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPT3 P3 GT3 OUTP VSS sg13_lv_nmos w=14u l=0.13u ng=8 ad=2.66p as=3.185p pd=17.04u ps=21.14u $ 8 fingers for 2 units in series
-XMPT2 P2 GT2 OUTP VSS sg13_lv_nmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u $ 4 fingers for 4 units in series
-XMPT1 P1 GT1 OUTP VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u $ 2 fingers for 8 units in series
-XMPT0 P0 GT0 OUTP VSS sg13_lv_nmos w=1.75u l=0.13u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u $ 1 finger for 16 units in series
+XMPT7A P7 GT7 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u $ unit: 16 fingers
+XMPT7B P7 GT7 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPT7C P7 GT7 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPT7D P7 GT7 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPT7E P7 GT7 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPT7F P7 GT7 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPT7G P7 GT7 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPT7H P7 GT7 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPT6A P6 GT6 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPT6B P6 GT6 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPT6C P6 GT6 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPT6D P6 GT6 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPT5A P5 GT5 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPT5B P5 GT5 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPT4A P4 GT4 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPT3 P3 GT3 OUTP VSS sg13_lv_nmos w=17.6u l=0.13u ng=8 ad=3.344p as=4.004p pd=20.64u ps=25.64u $ 8 fingers for 2 units in series
+XMPT2 P2 GT2 OUTP VSS sg13_lv_nmos w=8.8u l=0.13u ng=4 ad=1.672p as=2.332p pd=10.32u ps=15.32u $ 4 fingers for 4 units in series
+XMPT1 P1 GT1 OUTP VSS sg13_lv_nmos w=4.4u l=0.13u ng=2 ad=0.836p as=1.496p pd=5.16u ps=10.16u $ 2 fingers for 8 units in series
+XMPT0 P0 GT0 OUTP VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u $ 1 finger for 16 units in series
 
 * P side cross switches
-XMPX7A P7 GX7 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPX7B P7 GX7 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPX7C P7 GX7 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPX7D P7 GX7 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPX7E P7 GX7 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPX7F P7 GX7 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPX7G P7 GX7 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPX7H P7 GX7 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPX6A P6 GX6 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPX6B P6 GX6 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPX6C P6 GX6 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPX6D P6 GX6 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPX5A P5 GX5 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPX5B P5 GX5 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPX4A P4 GX4 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMPX3 P3 GX3 OUTN VSS sg13_lv_nmos w=14u l=0.13u ng=8 ad=2.66p as=3.185p pd=17.04u ps=21.14u
-XMPX2 P2 GX2 OUTN VSS sg13_lv_nmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
-XMPX1 P1 GX1 OUTN VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u
-XMPX0 P0 GX0 OUTN VSS sg13_lv_nmos w=1.75u l=0.13u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u
+XMPX7A P7 GX7 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPX7B P7 GX7 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPX7C P7 GX7 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPX7D P7 GX7 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPX7E P7 GX7 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPX7F P7 GX7 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPX7G P7 GX7 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPX7H P7 GX7 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPX6A P6 GX6 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPX6B P6 GX6 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPX6C P6 GX6 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPX6D P6 GX6 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPX5A P5 GX5 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPX5B P5 GX5 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPX4A P4 GX4 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMPX3 P3 GX3 OUTN VSS sg13_lv_nmos w=17.6u l=0.13u ng=8 ad=3.344p as=4.004p pd=20.64u ps=25.64u
+XMPX2 P2 GX2 OUTN VSS sg13_lv_nmos w=8.8u l=0.13u ng=4 ad=1.672p as=2.332p pd=10.32u ps=15.32u
+XMPX1 P1 GX1 OUTN VSS sg13_lv_nmos w=4.4u l=0.13u ng=2 ad=0.836p as=1.496p pd=5.16u ps=10.16u
+XMPX0 P0 GX0 OUTN VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
 
 * N side through switches
-XMNT7A N7 GT7 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNT7B N7 GT7 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNT7C N7 GT7 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNT7D N7 GT7 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNT7E N7 GT7 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNT7F N7 GT7 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNT7G N7 GT7 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNT7H N7 GT7 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNT6A N6 GT6 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNT6B N6 GT6 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNT6C N6 GT6 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNT6D N6 GT6 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNT5A N5 GT5 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNT5B N5 GT5 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNT4A N4 GT4 OUTN VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNT3 N3 GT3 OUTN VSS sg13_lv_nmos w=14u l=0.13u ng=8 ad=2.66p as=3.185p pd=17.04u ps=21.14u
-XMNT2 N2 GT2 OUTN VSS sg13_lv_nmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
-XMNT1 N1 GT1 OUTN VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u
-XMNT0 N0 GT0 OUTN VSS sg13_lv_nmos w=1.75u l=0.13u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u
+XMNT7A N7 GT7 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNT7B N7 GT7 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNT7C N7 GT7 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNT7D N7 GT7 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNT7E N7 GT7 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNT7F N7 GT7 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNT7G N7 GT7 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNT7H N7 GT7 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNT6A N6 GT6 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNT6B N6 GT6 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNT6C N6 GT6 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNT6D N6 GT6 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNT5A N5 GT5 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNT5B N5 GT5 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNT4A N4 GT4 OUTN VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNT3 N3 GT3 OUTN VSS sg13_lv_nmos w=17.6u l=0.13u ng=8 ad=3.344p as=4.004p pd=20.64u ps=25.64u
+XMNT2 N2 GT2 OUTN VSS sg13_lv_nmos w=8.8u l=0.13u ng=4 ad=1.672p as=2.332p pd=10.32u ps=15.32u
+XMNT1 N1 GT1 OUTN VSS sg13_lv_nmos w=4.4u l=0.13u ng=2 ad=0.836p as=1.496p pd=5.16u ps=10.16u
+XMNT0 N0 GT0 OUTN VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
 
 * N side cross switches
-XMNX7A N7 GX7 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNX7B N7 GX7 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNX7C N7 GX7 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNX7D N7 GX7 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNX7E N7 GX7 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNX7F N7 GX7 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNX7G N7 GX7 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNX7H N7 GX7 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNX6A N6 GX6 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNX6B N6 GX6 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNX6C N6 GX6 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNX6D N6 GX6 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNX5A N5 GX5 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNX5B N5 GX5 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNX4A N4 GX4 OUTP VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u
-XMNX3 N3 GX3 OUTP VSS sg13_lv_nmos w=14u l=0.13u ng=8 ad=2.66p as=3.185p pd=17.04u ps=21.14u
-XMNX2 N2 GX2 OUTP VSS sg13_lv_nmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
-XMNX1 N1 GX1 OUTP VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u
-XMNX0 N0 GX0 OUTP VSS sg13_lv_nmos w=1.75u l=0.13u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u
+XMNX7A N7 GX7 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNX7B N7 GX7 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNX7C N7 GX7 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNX7D N7 GX7 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNX7E N7 GX7 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNX7F N7 GX7 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNX7G N7 GX7 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNX7H N7 GX7 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNX6A N6 GX6 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNX6B N6 GX6 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNX6C N6 GX6 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNX6D N6 GX6 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNX5A N5 GX5 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNX5B N5 GX5 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNX4A N4 GX4 OUTP VSS sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XMNX3 N3 GX3 OUTP VSS sg13_lv_nmos w=17.6u l=0.13u ng=8 ad=3.344p as=4.004p pd=20.64u ps=25.64u
+XMNX2 N2 GX2 OUTP VSS sg13_lv_nmos w=8.8u l=0.13u ng=4 ad=1.672p as=2.332p pd=10.32u ps=15.32u
+XMNX1 N1 GX1 OUTP VSS sg13_lv_nmos w=4.4u l=0.13u ng=2 ad=0.836p as=1.496p pd=5.16u ps=10.16u
+XMNX0 N0 GX0 OUTP VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
 
 * Wire loads, estimates before layout
 CWP7 P7 VSS 8f $ estimate: 1 fF per unit on a parallel branch

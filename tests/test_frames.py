@@ -44,21 +44,36 @@ def write_waveform(folder, plan, values, valid=None, end_s=None, error=0.0):
 def test_function_gain_is_the_known_answer(tmp_path):
     plan = frames.PLANS["function"]
     level = 10 ** (-1.0 / 20)
-    levels = {(1.5e6, cm): level for cm in (0.0, 0.02, -0.02)}
+    levels = {(1.5e6, cm): level for cm in function_common_modes()}
     write_waveform(tmp_path, plan, held_values(plan, levels))
     figures = frames.measure("function", tmp_path)
     assert figures["gain_db"] == pytest.approx(-1.0, abs=0.01)
     assert figures["cpu_s"] == pytest.approx(321.5)
 
 
-@pytest.mark.parametrize("low_cm", [0.02, -0.02])
-def test_function_picks_the_lowest_common_mode(tmp_path, low_cm):
+def function_common_modes():
+    return sorted({frame.cm_offset_v for frame in frames.PLANS["function"] if frame.toned})
+
+
+@pytest.mark.parametrize("odd_cm", function_common_modes())
+@pytest.mark.parametrize("odd_db, expected_db", [(-6.0, -6.0), (1.5, 1.5), (-2.5, -2.5), (0.8, 0.8)])
+def test_function_prints_the_gain_nearest_either_limit(tmp_path, odd_cm, odd_db, expected_db):
     plan = frames.PLANS["function"]
-    levels = {(1.5e6, cm): 0.9 for cm in (0.0, 0.02, -0.02)}
-    levels[(1.5e6, low_cm)] = 0.45
+    levels = {(1.5e6, cm): 10 ** (-0.5 / 20) for cm in function_common_modes()}
+    levels[(1.5e6, odd_cm)] = 10 ** (odd_db / 20)
     write_waveform(tmp_path, plan, held_values(plan, levels))
     figures = frames.measure("function", tmp_path)
-    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.45), abs=0.01)
+    assert figures["gain_db"] == pytest.approx(expected_db, abs=0.01)
+
+
+def test_gain_nearest_a_limit_in_either_order():
+    assert frames.closest_to_limits({"a": 0.0, "b": 0.9}) == ("b", 0.9)
+    assert frames.closest_to_limits({"b": 0.9, "a": 0.0}) == ("b", 0.9)
+    assert frames.closest_to_limits({"a": -2.9, "b": 0.5}) == ("a", -2.9)
+    assert frames.closest_to_limits({"b": 0.5, "a": -2.9}) == ("a", -2.9)
+    assert frames.closest_to_limits({"a": 1.5, "b": -0.5, "c": 0.0}) == ("a", 1.5)
+    with pytest.raises(frames.MeasureError):
+        frames.closest_to_limits({})
 
 
 @pytest.mark.parametrize("worst_freq", [25e6, 110e6])

@@ -21,6 +21,8 @@ SAMPLE_OFFSET_S = 147e-9
 SWITCH_LEAD_S = 2e-9
 FULL_SCALE_V = 0.1
 FLOOR_MARGIN_DB = 10.0
+# The function row's window, held to the gain nearest either edge
+GAIN_WINDOW_DB = (-3.0, 1.0)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -119,6 +121,15 @@ def worst(figures):
     return name, figures[name]
 
 
+def closest_to_limits(figures, window=GAIN_WINDOW_DB):
+    """Name and value of the figure with the least margin to either end of a window."""
+    if not figures:
+        raise MeasureError("nothing to pick from")
+    low, high = window
+    name = min(figures, key=lambda key: min(figures[key] - low, high - figures[key]))
+    return name, figures[name]
+
+
 def tone_levels(plan, samples):
     """Relative amplitude of each toned pair, keyed by (freq, cm offset)."""
     if len(samples) != len(plan):
@@ -160,7 +171,7 @@ def figures_for(name, plan, samples):
     figures = {}
     if name == "function":
         gains = {f"gain_cm{int(round(cm * 1000)):+d}mv_db": db(level) for (freq, cm), level in levels.items()}
-        _, figures["gain_db"] = worst(gains)
+        _, figures["gain_db"] = closest_to_limits(gains)
         figures.update(gains)
     elif name == "stopband":
         reference = levels[(1.5e6, 0.0)]
