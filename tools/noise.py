@@ -20,6 +20,7 @@ BOLTZMANN = 1.380649e-23
 BAND_HZ = (1e3, 20e9)
 POINTS_PER_DECADE = 20
 RPPD_OHM_PER_SQ_MIN, RPPD_OHM_PER_SQ_MAX = 200.0, 320.0
+UNIT_SQUARES = 26.0 / 0.7
 
 
 NoiseError = rundata.RunDataError
@@ -126,6 +127,59 @@ def read_columns(path, width):
     return rundata.load_columns(path, width)
 
 
+def corner_value(name):
+    """A corner variable that signoff sets; a missing one is an error, never a default."""
+    text = os.environ.get(name)
+    if text is None or not text.strip():
+        raise NoiseError(f"{name} is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise NoiseError(f"{name} is not a number: {text}") from None
+    if not math.isfinite(value):
+        raise NoiseError(f"{name} is not finite: {text}")
+    return value
+
+
+def check_grid(freqs, name):
+    """The spectrum must cover the whole band at the deck's density.
+
+    ngspice's decade sweep stops at the last grid point below the stop
+    frequency, so the top point may lie up to one step short of it.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    low, high = BAND_HZ
+    step = 10 ** (1.0 / POINTS_PER_DECADE)
+    expected = int(math.floor(POINTS_PER_DECADE * math.log10(high / low) + 1e-9)) + 1
+    if len(freqs) < expected:
+        raise NoiseError(f"{name}: {len(freqs)} frequencies, the band needs {expected}")
+    if abs(freqs[0] / low - 1) > 1e-6 or not high / step * (1 - 1e-6) <= freqs[-1] <= high * (1 + 1e-6):
+        raise NoiseError(f"{name}: runs from {freqs[0]:g} to {freqs[-1]:g} Hz, not {low:g} to {high:g} Hz")
+    if np.any(np.diff(freqs) <= 0):
+        raise NoiseError(f"{name}: frequencies do not rise")
+
+
+def implied_sheet_ohm(density, temp_c, squares=UNIT_SQUARES):
+    """Sheet resistance whose thermal noise gives this spectral density (V/sqrt(Hz))."""
+    kelvin = temp_c + 273.15
+    return density ** 2 / (4 * BOLTZMANN * kelvin) / squares
+
+
+def sharing_variance(temp_c, branch_f, bank_f, charged):
+    """Differential variance that the branch nodes hand to the bank as a tap closes.
+
+    Each side's branch node carries kT/Cb when its switch closes; the bank takes
+    the share Cb/(C + Cb) of it, and the RC charging then forgets all but
+    (1 - charged) before the switch opens.
+    """
+    if branch_f <= 0:
+        return 0.0
+    kelvin = temp_c + 273.15
+    share = branch_f / (bank_f + branch_f)
+    per_side = share ** 2 * BOLTZMANN * kelvin / branch_f
+    return 2 * per_side * (1.0 - charged) ** 2
+
+
 def complex_pairs(data):
     """wrdata writes each complex vector as its scale, real and imaginary columns."""
     freqs = data[:, 0]
@@ -147,12 +201,51 @@ def weighted_variance(freqs, psd, weight):
 
 
 def combine(reset_variance, tap_terms):
-    """Carry the reset variance through the taps; tap_terms is (alpha, variance) in time order."""
+    """Carry the reset variance through the taps.
+
+    tap_terms holds (alpha, stationary variance) or (alpha, stationary, shared)
+    in time order, where shared is what the branch nodes add as the tap closes.
+    """
     variance = reset_variance
-    for alpha, stationary in tap_terms:
+    for term in tap_terms:
+        alpha, stationary = term[0], term[1]
+        shared = term[2] if len(term) > 2 else 0.0
         keep = (1.0 - alpha) ** 2
-        variance = variance * keep + stationary * (1.0 - keep)
+        variance = variance * keep + stationary * (1.0 - keep) + shared
     return variance
+
+
+def sampled_noise(spectra, follower, taps_in_order, temp_c, bank_f):
+    """Differential bank variance as the follower samples it, in V^2.
+
+    spectra maps a configuration name to (freqs, output density in V/sqrt(Hz)), with
+    "hold" and "reset" among them; follower is (freqs, power transfer);
+    taps_in_order holds (name, alpha, branch capacitance) in time order.
+    """
+    weighted = {}
+    for name, (freqs, density) in spectra.items():
+        check_grid(freqs, name)
+        psd = np.asarray(density) ** 2
+        weight = np.interp(freqs, follower[0], follower[1])
+        weighted[name] = weighted_variance(freqs, psd, weight)
+    for name in ("hold", "reset"):
+        if name not in weighted:
+            raise NoiseError(f"no {name} spectrum")
+    if not taps_in_order:
+        raise NoiseError("the table has no tap")
+
+    # Split off the fast part that the hold state shows, then carry the rest
+    fast = weighted["hold"]
+    terms = []
+    for name, alpha, branch_f in taps_in_order:
+        if name not in weighted:
+            raise NoiseError(f"no spectrum for {name}")
+        if not 0 < alpha < 1:
+            raise NoiseError(f"{name}: alpha {alpha} is outside 0 to 1")
+        shared = sharing_variance(temp_c, branch_f, bank_f, alpha)
+        terms.append((alpha, max(weighted[name] - fast, 0.0), shared))
+    total = combine(max(weighted["reset"] - fast, 0.0), terms) + fast
+    return total, weighted
 
 
 def main():
@@ -162,8 +255,12 @@ def main():
     if not header or not netlist:
         print("noise: error: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 2
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    try:
+        vdd = corner_value("SIGNOFF_VDD")
+        temp_c = corner_value("SIGNOFF_TEMP")
+    except NoiseError as error:
+        print(f"noise: error: {error}", file=sys.stderr)
+        return 2
     words = taps.read_table(ROOT / "build" / "taps" / "lowpass_6mhz.hex")
     configs = configurations(words)
 
@@ -180,50 +277,48 @@ def main():
 
     try:
         # Check the rppd unit against 4kTR
-        kelvin = temp_c + 273.15
         rppd = read_columns(folder / "rppd_noise.txt", 2)
-        unit_ohm_squares = 26.0 / 0.7
-        psd = rppd[0, 1] ** 2
-        implied_sheet = psd / (4 * BOLTZMANN * kelvin) / unit_ohm_squares
+        implied_sheet = implied_sheet_ohm(rppd[0, 1], temp_c)
         print(f"noise: rppd unit noise implies {implied_sheet:.0f} Ohm/sq")
         if not RPPD_OHM_PER_SQ_MIN <= implied_sheet <= RPPD_OHM_PER_SQ_MAX:
             raise NoiseError(f"rppd unit noise implies {implied_sheet:.0f} Ohm/sq, not thermal noise of the body")
 
-        # Weight each spectrum by the follower's transfer
-        window = taps.Circuit().window_s
-        variances = {}
-        alphas = {}
+        # Read every spectrum and the follower's transfer
+        circuit = taps.Circuit()
+        window = circuit.window_s
+        spectra = {}
+        taps_in_order = []
         follower = None
-        for name, *_ in configs:
+        for name, _, tap, th, cr in configs:
             freqs, (bank, follower_out) = complex_pairs(read_columns(folder / f"{name}_ac.txt", 6))
-            if name.startswith("tap"):
+            check_grid(freqs, f"{name} ac")
+            if tap:
                 gain = np.abs(follower_out / bank)
                 follower = (freqs, (gain / gain[0]) ** 2)
-                alphas[name] = 1.0 - math.exp(-window / tau_from_ac(freqs, bank))
+                alpha = 1.0 - math.exp(-window / tau_from_ac(freqs, bank))
+                taps_in_order.append((name, alpha, float(circuit.branch_of_code(th | cr))))
             noise = read_columns(folder / f"{name}_noise.txt", 2)
-            variances[name] = (noise[:, 0], noise[:, 1] ** 2)
+            spectra[name] = (noise[:, 0], noise[:, 1])
         if follower is None:
             raise NoiseError("the table has no tap")
-        weighted = {}
-        for name, (freqs, psd) in variances.items():
-            weight = np.interp(freqs, follower[0], follower[1])
-            weighted[name] = weighted_variance(freqs, psd, weight)
 
-        # Split off the fast part that the hold state shows, then carry the rest through the frame
-        fast = weighted["hold"]
-        print(f"noise: hold state (select switches) {math.sqrt(fast) * 1e6:.1f} uV")
+        # Combine through the frame
+        total, weighted = sampled_noise(spectra, follower, taps_in_order, temp_c, circuit.bank_f)
+        print(f"noise: hold state (select switches) {math.sqrt(weighted['hold']) * 1e6:.1f} uV")
         print(f"noise: reset leaves {math.sqrt(weighted['reset']) * 1e6:.1f} uV")
-        tap_terms = []
-        for name, _, tap, _, _ in configs:
-            if tap:
-                tap_terms.append((alphas[name], max(weighted[name] - fast, 0.0)))
-                print(f"noise: {name} alpha {alphas[name]:.4f}, stationary {math.sqrt(weighted[name]) * 1e6:.1f} uV")
-        total = combine(max(weighted["reset"] - fast, 0.0), tap_terms) + fast
+        for name, alpha, branch_f in taps_in_order:
+            shared = sharing_variance(temp_c, branch_f, circuit.bank_f, alpha)
+            print(f"noise: {name} alpha {alpha:.4f}, stationary {math.sqrt(weighted[name]) * 1e6:.1f} uV, "
+                  f"branch share {math.sqrt(shared) * 1e6:.1f} uV")
+        without_sharing, _ = sampled_noise(spectra, follower, [(n, a, 0.0) for n, a, _ in taps_in_order],
+                                           temp_c, circuit.bank_f)
+        print(f"noise: without the branch share {math.sqrt(without_sharing) * 1e6:.2f} uV")
     except (NoiseError, ValueError) as error:
         print(f"noise: error: {error}", file=sys.stderr)
         return 1
 
-    ideal = math.sqrt(2 * BOLTZMANN * kelvin / taps.Circuit().bank_f)
+    ideal = math.sqrt(2 * BOLTZMANN * (temp_c + 273.15) / taps.Circuit().bank_f)
+    print("noise: the figure is an estimate from .noise; ngspice has no periodic noise analysis")
     print(f"noise: 2kT/C of the bank alone is {ideal * 1e6:.1f} uV")
     print(f"rppd_sheet_ohm = {implied_sheet:.1f}")
     print(f"diff_uv = {math.sqrt(total) * 1e6:.2f}")
