@@ -8,18 +8,47 @@ TAP_TABLES := $(BUILD)/taps/lowpass_6mhz.hex $(BUILD)/taps/bandpass_31mhz.hex
 STIMULI := $(BUILD)/stim/function.txt $(BUILD)/stim/stopband.txt $(BUILD)/stim/image.txt
 COSIM := $(BUILD)/cosim/sequencer.vvp
 RTL := rtl/sf_clock_gate.sv rtl/sf_sequencer.sv
+KERNEL := tools/kernel.csv
+DAC_CAPS := $(BUILD)/layout/sf_dac_caps.txt
+KERNEL_SOURCES := $(BUILD)/kernel/kernel_sources.spice
+KERNEL_CORNERS := tt,slow_cold,fast_hot
+CORNER ?= tt
+WEIGHT_TAPS ?= 32
+WEIGHTS_OUT ?= doc/kernel_weights_$(CORNER).csv
+LAYOUT := $(BUILD)/layout/sf_dac.gds
+EXTRACTED := $(BUILD)/layout/sf_dac_extracted.spice
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: all test function signoff plots clean
 
-all: $(TAP_TABLES) $(STIMULI) $(COSIM)
+all: $(TAP_TABLES) $(STIMULI) $(COSIM) $(LAYOUT) $(EXTRACTED)
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUT) $(EXTRACTED)
+
+$(LAYOUT): layout/sf_dac.tcl layout/extblock.py
+	mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/sf_dac_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sf_dac.tcl </dev/null >$(BUILD)/layout.log 2>&1 || (cat $(BUILD)/layout.log; false)
+	grep '^sf_dac:' $(BUILD)/layout.log
+	$(KLAYOUT_PYTHON) layout/extblock.py $(BUILD)/layout/sf_dac_magic.gds $@
+
+$(EXTRACTED): $(LAYOUT) cells/sf_dac.spice signoff/sf_dac.toml tools/fingers.py $(PYTHON)
+	signoff extract -D extracted= signoff/sf_dac.toml sf_dac
+	$(PYTHON) tools/fingers.py $(BUILD)/extracted/sf_dac.spice $@ --caps $(BUILD)/layout/sf_dac_caps.txt
+
+layout-png: $(LAYOUT) layout/png.py
+	$(KLAYOUT_PYTHON) layout/png.py $(LAYOUT) doc/img/sf_dac_layout.png
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-$(TAP_TABLES) &: tools/taps.py $(PYTHON)
-	$(PYTHON) tools/taps.py --out $(BUILD)/taps
+$(TAP_TABLES) &: tools/taps.py $(KERNEL) $(EXTRACTED) $(PYTHON)
+	$(PYTHON) tools/taps.py --out $(BUILD)/taps --kernel $(KERNEL) $(if $(wildcard $(DAC_CAPS)),--caps $(DAC_CAPS))
 
 $(BUILD)/stim/%.txt: tools/frames.py $(PYTHON)
 	$(PYTHON) tools/frames.py stimulus $* $@
@@ -27,6 +56,29 @@ $(BUILD)/stim/%.txt: tools/frames.py $(PYTHON)
 $(COSIM): $(RTL) benches/cosim/sequencer_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+all: $(KERNEL_SOURCES)
+
+$(KERNEL_SOURCES): tools/kernel.py $(PYTHON)
+	$(PYTHON) tools/kernel.py sources $@
+
+# Fit the slot kernel at every corner; a run whose post script fails still leaves its wave for the fit
+.PHONY: kernel kernel-weights
+kernel: $(KERNEL_SOURCES) $(EXTRACTED) $(PYTHON)
+	signoff sim signoff/screenfilter.toml kernel --corner $(KERNEL_CORNERS) -j 2 --out $(BUILD)/signoff/kernel || echo "kernel: a run reported a failure, fitting what the runs left"
+	$(PYTHON) tools/kernel.py fit --out $(KERNEL) $(if $(wildcard $(DAC_CAPS)),--caps $(DAC_CAPS)) \
+		--tt $(BUILD)/signoff/kernel/spec/kernel/tt \
+		--slow-cold $(BUILD)/signoff/kernel/spec/kernel/slow_cold \
+		--fast-hot $(BUILD)/signoff/kernel/spec/kernel/fast_hot
+
+# Measure the frame weight of each tap of the 6 MHz table at one corner (outside CI, tens of CPU minutes)
+kernel-weights: all
+	$(PYTHON) tools/kernel.py weight-sources $(BUILD)/kernel/weights_sources.spice \
+		--table $(BUILD)/taps/lowpass_6mhz.hex --taps $(WEIGHT_TAPS)
+	signoff sim benches/kernel_weights.toml kernel_weights --corner $(CORNER) --out $(BUILD)/signoff/kernel_weights_$(CORNER)
+	$(PYTHON) tools/kernel.py weights $(BUILD)/signoff/kernel_weights_$(CORNER)/spec/kernel_weights/$(CORNER) \
+		--table $(BUILD)/taps/lowpass_6mhz.hex --taps $(WEIGHT_TAPS) --corner $(CORNER) --out $(WEIGHTS_OUT) \
+		--made-by "make kernel-weights CORNER=$(CORNER)" $(if $(wildcard $(DAC_CAPS)),--caps $(DAC_CAPS))
 
 test: all
 	$(PYTHON) -m pytest tests
@@ -43,3 +95,12 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD) $(VENV)
+
+# Crossed corners, outside CI
+CROSSED_CORNERS := ss_hot,ff_low_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_passive_fast,ff_passive_slow
+CROSSED_BENCHES := dac_ron drivers cmgen cmgen_kick follower dnl kernel
+
+.PHONY: crossed
+crossed: all
+	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 4 --out $(BUILD)/crossed/blocks
+	signoff sim corners/crossed.toml stopband image --corner slow_cold --at source_cm=0.28,0.32 -j 4 --out $(BUILD)/crossed/scanner

@@ -2,9 +2,10 @@
 
 * Every bit is on at once and each branch node is read against its own
 * resistor, so Ron/R comes out per bit. The sweep point sel=0 closes the
-* through switches and sel=1 the cross switches. Both outputs sit at 0.40 V
-* and both inputs 10 mV above.
-.param vbank=0.40 vstep=0.01
+* through switches and sel=1 the cross switches. Both outputs sit at 0.44 V,
+* the bank peak of the function bench at slow_cold rounded up, and both inputs
+* 10 mV above.
+.param vbank=0.44 vstep=0.01
 
 * supplies and terminals
 vinp inp 0 {vbank+vstep}

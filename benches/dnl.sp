@@ -1,9 +1,10 @@
 * sf_dac major-carry conductance
 
 * Sweep points 0 to 3 close the through switches at codes 0, 127, 128 and 255,
-* points 4 to 7 the cross switches. Both outputs sit at 0.40 V, the worst
-* case for the switches, with both inputs 10 mV above.
-.param vbank=0.40 vstep=0.01
+* points 4 to 7 the cross switches. Both outputs sit at 0.44 V, the bank peak
+* of the function bench at slow_cold rounded up and the worst case for the
+* switches, with both inputs 10 mV above.
+.param vbank=0.44 vstep=0.01
 
 * terminals
 vinp inp 0 {vbank+vstep}

@@ -1,4 +1,4 @@
-* sf_follower headroom, gain and bandwidth at 0.40 V input
+* sf_follower headroom, gain and bandwidth at the bank peak
 
 .include $ROOT/benches/include/sampler.spice
 
@@ -7,9 +7,9 @@ VDDA vdda 0 {vdd}
 VDDS vdds 0 {vdd}
 IBIAS vdda ibias 20u
 
-* bank outputs at the worst-case 0.40 V through a 50 Ohm source
-VOP inp 0 dc 0.40 ac 1
-VON inn 0 dc 0.40
+* bank outputs at the function bench's slow_cold bank peak, rounded up, through 50 Ohm
+VOP inp 0 dc 0.44 ac 1
+VON inn 0 dc 0.44
 RSP inp outp 50
 RSN inn outn 50
 
@@ -32,6 +32,8 @@ let analog_mw = -1000*i(VDDA)*v(vdda)
 print analog_mw
 let fop_v = v(fop)
 print fop_v
+let offset_mv = 1000*abs(v(fop) - v(fon))
+print offset_mv
 
 * transfer from OUTP to FOP and to the sampling capacitor
 ac dec 40 1e3 1e10

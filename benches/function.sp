@@ -13,13 +13,15 @@
 * rshunt gives the floating bank a 1 TOhm path, without which the operating point
 * fails at 27 C and below.
 .options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 rshunt=1e12
-.save v(sop) v(son) v(valid_a) v(error_a)
+.save v(sop) v(son) v(valid_a) v(error_a) v(outp) v(outn)
 
 .control
 set num_threads=1
 tran 500p 1326n
 let held = v(sop) - v(son)
 wrdata held.txt held v(valid_a) v(error_a)
+* bank sides for the peak that the DAC switches and the follower must take
+wrdata bank.txt v(outp) v(outn)
 rusage time
 .endc
 

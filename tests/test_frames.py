@@ -39,6 +39,12 @@ def write_waveform(folder, plan, values, valid=None, end_s=None, error=0.0):
     rows = "".join(f"{t:.9e} {h:.9e} {t:.9e} {f:.3f} {t:.9e} {error:.3f}\n" for t, h, f in zip(times, held, flags))
     (folder / "held.txt").write_text(rows)
     (folder / "run.log").write_text("Total analysis time (seconds) = 321.5\n")
+    write_bank(folder, [0.0, times[-1]], [0.3, 0.3], [0.3, 0.3])
+
+
+def write_bank(folder, times, outp, outn):
+    rows = "".join(f"{t:.9e} {p:.6e} {t:.9e} {n:.6e}\n" for t, p, n in zip(times, outp, outn))
+    (folder / "bank.txt").write_text(rows)
 
 
 def test_function_gain_is_the_known_answer(tmp_path):
@@ -76,8 +82,25 @@ def test_gain_nearest_a_limit_in_either_order():
         frames.closest_to_limits({})
 
 
+CASES = Path(__file__).resolve().parent / "cases"
+# The tap tool's tt stop-band of this table with the nominal kernel
+NOMINAL_TT_ATTEN_DB = 47.2045
+
+
+@pytest.fixture(autouse=True)
+def no_extracted_caps(monkeypatch, tmp_path):
+    monkeypatch.setattr(frames, "DAC_CAPS", tmp_path / "no_caps.txt")
+
+
+@pytest.fixture
+def nominal_kernel(monkeypatch):
+    monkeypatch.setattr(frames, "LOWPASS_TABLE", CASES / "lowpass_nominal_kernel.hex")
+    monkeypatch.setattr(frames, "KERNEL_FILE", CASES / "kernel_nominal.csv")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+
+
 @pytest.mark.parametrize("worst_freq", [25e6, 110e6])
-def test_stopband_attenuation_and_band_edges(tmp_path, worst_freq):
+def test_stopband_attenuation_and_band_edges(tmp_path, worst_freq, nominal_kernel):
     plan = frames.PLANS["stopband"]
     levels = {(1.5e6, 0.0): 0.9, (5e6, 0.0): 0.9 * 10 ** (-2 / 20), (7e6, 0.0): 0.9 * 10 ** (-4 / 20),
               (25e6, 0.0): 0.9e-2, (60e6, 0.0): 0.9e-2, (110e6, 0.0): 0.9e-2}
@@ -88,6 +111,53 @@ def test_stopband_attenuation_and_band_edges(tmp_path, worst_freq):
     assert figures["gain_5mhz_db"] == pytest.approx(-2.0, abs=0.01)
     assert figures["loss_7mhz_db"] == pytest.approx(4.0, abs=0.01)
     assert figures["floor_margin_db"] > 10.0
+    assert figures["predicted_atten_db"] == pytest.approx(NOMINAL_TT_ATTEN_DB, abs=0.01)
+    assert figures["prediction_gap_db"] == pytest.approx(NOMINAL_TT_ATTEN_DB - 33.0, abs=0.01)
+
+
+def test_prediction_gap_is_predicted_minus_measured():
+    args = (CASES / "lowpass_nominal_kernel.hex", CASES / "kernel_nominal.csv")
+    above = frames.stopband_prediction(NOMINAL_TT_ATTEN_DB - 3.0, "tt", *args)
+    below = frames.stopband_prediction(NOMINAL_TT_ATTEN_DB + 2.0, "tt", *args)
+    assert above["predicted_atten_db"] == pytest.approx(NOMINAL_TT_ATTEN_DB, abs=0.01)
+    assert above["prediction_gap_db"] == pytest.approx(3.0, abs=0.01)
+    assert below["prediction_gap_db"] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_prediction_uses_the_corner_kernel(tmp_path):
+    # A slow_cold bank 27% larger than nominal loses about 4 dB at 25 MHz.
+    rows = (CASES / "kernel_nominal.csv").read_text().replace("slow_cold,1950,0,0,1,0,9600,250", "slow_cold,1950,0,0,1,0,9600,317.5")
+    (tmp_path / "kernel.csv").write_text(rows)
+    table = CASES / "lowpass_nominal_kernel.hex"
+    slow = frames.stopband_prediction(40.0, "slow_cold", table, tmp_path / "kernel.csv")
+    typical = frames.stopband_prediction(40.0, "tt", table, tmp_path / "kernel.csv")
+    assert typical["predicted_atten_db"] == pytest.approx(NOMINAL_TT_ATTEN_DB, abs=0.01)
+    assert slow["predicted_atten_db"] == pytest.approx(43.248, abs=0.01)
+
+
+@pytest.mark.parametrize("corner", ["", "nokit_corner"])
+def test_prediction_needs_a_known_corner(corner):
+    with pytest.raises(frames.MeasureError):
+        frames.stopband_prediction(40.0, corner, CASES / "lowpass_nominal_kernel.hex", CASES / "kernel_nominal.csv")
+
+
+def test_prediction_needs_its_kernel_and_table(tmp_path):
+    with pytest.raises(frames.MeasureError, match="cannot read kernel"):
+        frames.stopband_prediction(40.0, "tt", CASES / "lowpass_nominal_kernel.hex", tmp_path / "absent.csv")
+    (tmp_path / "garbled.csv").write_text("corner,window_ps\ntt,fast\n")
+    with pytest.raises(frames.MeasureError):
+        frames.stopband_prediction(40.0, "tt", CASES / "lowpass_nominal_kernel.hex", tmp_path / "garbled.csv")
+    with pytest.raises(frames.MeasureError, match="cannot read table"):
+        frames.stopband_prediction(40.0, "tt", tmp_path / "absent.hex", CASES / "kernel_nominal.csv")
+
+
+def test_stopband_run_without_a_corner_fails(tmp_path, nominal_kernel, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    plan = frames.PLANS["stopband"]
+    levels = {(1.5e6, 0.0): 0.9, (5e6, 0.0): 0.8, (7e6, 0.0): 0.6, (25e6, 0.0): 0.01, (60e6, 0.0): 0.01, (110e6, 0.0): 0.01}
+    write_waveform(tmp_path, plan, held_values(plan, levels))
+    with pytest.raises(frames.MeasureError, match="SIGNOFF_CORNER"):
+        frames.measure("stopband", tmp_path)
 
 
 def test_image_rejection_sign(tmp_path):
@@ -176,3 +246,65 @@ def test_cpu_seconds_come_from_the_log(tmp_path):
 
 def test_post_script_exits_non_zero_on_bad_input(tmp_path):
     assert frames.main(["measure", "function", str(tmp_path)]) == 1
+
+
+def bank_with_bumps(first_frame_v, positive_v, negative_v):
+    """Bank sides at 0.3 V with a bump in frame 0 and one in frame 3 on each side."""
+    times = np.linspace(0.0, frames.frame_start(6), 2001)
+    outp = np.full_like(times, 0.3)
+    outn = np.full_like(times, 0.3)
+    outp[np.abs(times - frames.frame_start(0) - 60e-9) < 2e-9] = first_frame_v
+    outp[np.abs(times - frames.frame_start(3) - 60e-9) < 2e-9] = positive_v
+    outn[np.abs(times - frames.frame_start(3) - 90e-9) < 2e-9] = negative_v
+    return times, outp, outn
+
+
+@pytest.mark.parametrize("positive_v, negative_v, expected_v", [(0.43, 0.41, 0.43), (0.41, 0.43, 0.43)])
+def test_bank_peak_is_the_higher_side(positive_v, negative_v, expected_v):
+    times, outp, outn = bank_with_bumps(0.3, positive_v, negative_v)
+    assert frames.bank_peak(times, outp, outn) == pytest.approx(expected_v)
+
+
+def test_bank_peak_skips_the_first_frame():
+    times, outp, outn = bank_with_bumps(0.6, 0.42, 0.31)
+    assert frames.bank_peak(times, outp, outn) == pytest.approx(0.42)
+
+
+def test_function_prints_the_bank_peak(tmp_path):
+    plan = frames.PLANS["function"]
+    levels = {(1.5e6, cm): 0.9 for cm in function_common_modes()}
+    write_waveform(tmp_path, plan, held_values(plan, levels))
+    write_bank(tmp_path, *bank_with_bumps(0.6, 0.31, 0.437))
+    assert frames.measure("function", tmp_path)["bank_peak_v"] == pytest.approx(0.437)
+
+
+def test_bank_peak_needs_its_waveform(tmp_path):
+    plan = frames.PLANS["function"]
+    levels = {(1.5e6, cm): 0.9 for cm in function_common_modes()}
+    write_waveform(tmp_path, plan, held_values(plan, levels))
+    (tmp_path / "bank.txt").unlink()
+    with pytest.raises(frames.MeasureError, match="missing"):
+        frames.measure("function", tmp_path)
+    (tmp_path / "bank.txt").write_text("0 0.3 0 0.3\n1e-9 nan 1e-9 0.3\n")
+    with pytest.raises(frames.MeasureError, match="not finite"):
+        frames.measure("function", tmp_path)
+    write_bank(tmp_path, [0.0, 50e-9], [0.3, 0.3], [0.3, 0.3])
+    with pytest.raises(frames.MeasureError, match="before frame 1"):
+        frames.measure("function", tmp_path)
+
+
+def test_function_plan_spans_the_source_common_modes():
+    assert function_common_modes() == pytest.approx([-frames.FUNCTION_CM_STEP_V, 0.0, frames.FUNCTION_CM_STEP_V])
+
+
+def test_prediction_takes_the_extracted_caps_when_built(tmp_path, monkeypatch):
+    caps = tmp_path / "caps.txt"
+    caps.write_text("".join(f"{side}{bit} {20.0 + 10 * bit}\n" for bit in range(8) for side in "PN"))
+    monkeypatch.setattr(frames, "DAC_CAPS", caps)
+    table = CASES / "lowpass_nominal_kernel.hex"
+    with pytest.raises(frames.MeasureError, match="refit"):
+        frames.stopband_prediction(40.0, "tt", table, CASES / "kernel_nominal.csv")
+    extracted = tmp_path / "kernel.csv"
+    extracted.write_text((CASES / "kernel_nominal.csv").read_text().replace("schematic", "extracted"))
+    predicted = frames.stopband_prediction(40.0, "tt", table, extracted)["predicted_atten_db"]
+    assert abs(predicted - NOMINAL_TT_ATTEN_DB) > 0.05

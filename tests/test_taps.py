@@ -122,3 +122,184 @@ def test_reader_rejects_garbled_files(tmp_path, text):
 def test_reader_rejects_a_missing_file(tmp_path):
     with pytest.raises(taps.TableError, match="cannot read"):
         taps.read_table(tmp_path / "absent.hex")
+
+
+# Picks of the window search, each with unequal candidates in both orders
+
+LOWPASS = taps.design_table(5.0e6, 10.0, 0.0, taps.Circuit(bank_f=CIRCUIT.bank_f * 1.1))
+
+
+@pytest.mark.parametrize("factors", [(0.80, 1.27), (1.27, 0.80)])
+def test_worst_figures_take_the_worst_case_in_either_order(factors):
+    cases = [(CIRCUIT, factor) for factor in factors]
+    each = {factor: taps.lowpass_figures(LOWPASS, factor) for factor in factors}
+    worst = taps.worst_figures(LOWPASS, cases)
+    for name in ("atten_db", "gain_5mhz_db", "loss_7mhz_db"):
+        values = [each[factor][name] for factor in factors]
+        assert abs(values[0] - values[1]) > 0.1
+        assert worst[name][0] == pytest.approx(min(values))
+        lowest = factors[int(np.argmin(values))]
+        assert worst[name][1].endswith(f"x{lowest:.2f}")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_figures_take_the_worst_corner_in_either_order(order):
+    slow = taps.Circuit(bank_f=CIRCUIT.bank_f * 1.2, label="slow")
+    fast = taps.Circuit(bank_f=CIRCUIT.bank_f * 0.85, label="fast")
+    cases = [(slow, 1.0), (fast, 1.0)][::order]
+    atten = {case.label: taps.lowpass_figures(LOWPASS, 1.0, case)["atten_db"] for case, _ in cases}
+    assert abs(atten["slow"] - atten["fast"]) > 0.5
+    worst = taps.worst_figures(LOWPASS, cases)
+    assert worst["atten_db"][0] == pytest.approx(min(atten.values()))
+    assert worst["atten_db"][1].startswith(min(atten, key=atten.get))
+
+
+def test_worst_figures_need_a_case():
+    with pytest.raises(taps.TableError):
+        taps.worst_figures(LOWPASS, [])
+
+
+@pytest.mark.parametrize("betas", [(9.0, 10.0), (10.0, 9.0)])
+def test_window_search_keeps_the_best_in_either_order(betas):
+    cases = taps.rc_cases(CIRCUIT)
+    scores = {}
+    for beta in betas:
+        words = taps.design_table(5.0e6, beta, 0.0, taps.Circuit(bank_f=CIRCUIT.bank_f * 1.1))
+        worst = taps.worst_figures(words, cases)
+        assert worst["gain_5mhz_db"][0] >= taps.GAIN_5MHZ_MIN_DB and worst["loss_7mhz_db"][0] >= taps.LOSS_7MHZ_MIN_DB
+        scores[beta] = worst["atten_db"][0]
+    assert abs(scores[9.0] - scores[10.0]) > 0.5
+    choice = taps.choose_lowpass(CIRCUIT, betas=list(betas), cutoffs_hz=[5.0e6], design_factors=[1.1])
+    assert choice.beta == max(scores, key=scores.get)
+    assert choice.worst_db == pytest.approx(max(scores.values()))
+
+
+@pytest.mark.parametrize("fraction, step", [(0.3, 0), (0.7, 1)])
+def test_nearest_code_in_either_direction(fraction, step):
+    # Without branch charge alpha rises with code, so the two neighbours are the only candidates.
+    plain = taps.Circuit(branch_f=(0.0,) * 8)
+    table = plain.alpha_of_code(np.arange(256))
+    assert np.all(np.diff(table) > 0)
+    for code in (3, 100, 200):
+        alpha = table[code] + fraction * (table[code + 1] - table[code])
+        assert taps.codes_for_alphas(np.array([alpha]), plain)[0] == code + step
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gain_bisection_meets_the_bound_with_the_peak_at_either_end(order):
+    weights = np.linspace(0.2, 1.0, taps.TAPS)[::order]
+    alphas = taps.fit_alphas(weights, 0.2)
+    assert max(alphas) == pytest.approx(0.2, rel=1e-6)
+    assert max(alphas) <= 0.2 * (1 + 1e-12)
+    # Every alpha keeps the weights' ratios through the recursion
+    remaining = np.append(np.cumprod((1 - alphas)[::-1])[::-1][1:], 1.0)
+    rebuilt = alphas * remaining
+    assert np.allclose(rebuilt / rebuilt.max(), weights / weights.max(), rtol=1e-9)
+
+
+# Slot kernel terms
+
+def test_slot_model_without_new_terms_is_the_plain_kernel():
+    # Closed form of the kernel before the turn-off and memory terms
+    codes, signs = taps.decode(LOWPASS)
+    freqs = np.array([1.5e6, 25e6, 110e6])
+    omega = 2 * np.pi * freqs[:, None]
+    share, charged, tau = CIRCUIT.kernel(codes)
+    on = codes > 0
+    alphas = 1.0 - (1.0 - share) * (1.0 - charged)
+    later = np.append(np.cumprod((1.0 - alphas)[::-1])[::-1][1:], 1.0)
+    times = np.arange(taps.TAPS) * CIRCUIT.tap_period_s
+    tau = np.where(on, tau, 1.0)
+    ramp = (np.exp(1j * omega * CIRCUIT.window_s) - (1.0 - charged)) / (1.0 + 1j * omega * tau)
+    kernel = np.where(on, share * (1.0 - charged) + ramp, 0.0)
+    expected = np.sum(signs * kernel * np.exp(1j * omega * times) * later, axis=1)
+    assert np.allclose(taps.response(LOWPASS, freqs), expected, rtol=1e-9)
+
+
+def test_turnoff_gain_scales_the_bank_by_code():
+    gained = taps.Circuit(turnoff_gain=200e-6)
+    for code in (1, 100, 255):
+        words = [0] * 31 + [code]
+        plain = taps.response(words, [1.0])[0]
+        assert taps.response(words, [1.0], circuit=gained)[0] == pytest.approx(plain * (1 + 200e-6 * code), rel=1e-9)
+    assert gained.passing_of_code(255) == pytest.approx((1 + 0.051) * (1 - CIRCUIT.alpha_of_code(255)), rel=1e-9)
+
+
+def test_slow_branch_node_carries_the_earlier_bank():
+    # Code 255 charges the bank, the input is then zero, and code 1 shares bit 0's node.
+    source = taps.Steps([(0.0, 1.0), (2.5e-9, 0.0)])
+    times = [0.0, 4e-9]
+    settled, _ = taps.run_taps([255, 1], times, source, CIRCUIT)
+    slow = taps.Circuit(relax_scale=1.0)
+    held, _ = taps.run_taps([255, 1], times, source, slow)
+    crossed, _ = taps.run_taps([255, 0x101], times, source, slow)
+    assert settled[0] == pytest.approx(held[0], rel=1e-12)
+    tau = slow.node_tau()[0]
+    assert tau == pytest.approx((CIRCUIT.lsb_ohm + CIRCUIT.source_ohm) * CIRCUIT.branch_f[0], rel=1e-12)
+    # The node leaves the bank at the end of the window, relaxes toward 1 until 2.5 ns, then toward zero
+    node = 1.0 + (held[0] - 1.0) * math.exp(-(2.5e-9 - CIRCUIT.window_s) / tau)
+    node *= math.exp(-1.5e-9 / tau)
+    share = CIRCUIT.branch_f[0] / (CIRCUIT.bank_f + CIRCUIT.branch_f[0])
+    assert held[1] - settled[1] == pytest.approx(share * node * (1 - CIRCUIT.kernel(1)[1]), rel=1e-6)
+    assert crossed[1] - settled[1] == pytest.approx(-(held[1] - settled[1]), rel=1e-6)
+
+
+def test_turnoff_gain_is_carried_into_the_codes():
+    gained = taps.Circuit(turnoff_gain=150e-6)
+    words = taps.design_table(5.0e6, 10.0, 0.0, gained)
+    ideal = taps.tap_weights(taps.lowpass_prototype(5.0e6, 10.0), 0.0)
+    plain = taps.design_table(5.0e6, 10.0, 0.0, CIRCUIT)
+    got = taps.tap_weights_of_table(words, gained)
+    naive = taps.tap_weights_of_table(plain, gained)
+
+    def shape_error(weights):
+        return np.max(np.abs(weights / weights.sum() - ideal / ideal.sum()))
+
+    assert shape_error(got) < 0.5 * shape_error(naive)
+
+
+def write_caps(path, skip=None, text=None):
+    lines = [f"{side}{bit} {10.0 + bit + (1.0 if side == 'N' else 0.0)}" for bit in range(8) for side in "PN"]
+    lines += ["OUTP 900", "OUTN 900"]
+    if skip:
+        lines = [line for line in lines if not line.startswith(skip + " ")]
+    path.write_text(text if text is not None else "\n".join(lines) + "\n")
+    return path
+
+
+def test_branch_caps_are_the_mean_of_both_sides(tmp_path):
+    caps = taps.read_branch_caps(write_caps(tmp_path / "caps.txt"))
+    assert caps == pytest.approx(tuple((10.5 + bit) * 1e-15 for bit in range(8)))
+
+
+@pytest.mark.parametrize("skip, text", [("N3", None), (None, "P0 ten\n"), (None, "P0 1 2\n")])
+def test_bad_branch_caps_fail(tmp_path, skip, text):
+    with pytest.raises(taps.TableError):
+        taps.read_branch_caps(write_caps(tmp_path / "caps.txt", skip, text))
+    with pytest.raises(taps.TableError, match="cannot read"):
+        taps.read_branch_caps(tmp_path / "absent.txt")
+
+
+def test_kernel_cases_cover_each_corner_and_the_spread():
+    design, cases = taps.kernel_cases(Path(__file__).resolve().parent / "cases" / "kernel_nominal.csv")
+    labels = [f"{case.label} x{factor:.2f}" for case, factor in cases]
+    assert design.label == "tt"
+    assert labels == ["tt x1.00", "slow_cold x1.00", "fast_hot x1.00", "tt x0.80", "tt x1.27"]
+
+
+def test_kernel_base_must_match_the_branch_capacitances(tmp_path):
+    nominal = Path(__file__).resolve().parent / "cases" / "kernel_nominal.csv"
+    caps = write_caps(tmp_path / "caps.txt")
+    with pytest.raises(taps.TableError, match="refit"):
+        taps.corner_circuits(nominal, caps)
+    extracted = tmp_path / "kernel.csv"
+    extracted.write_text(nominal.read_text().replace("schematic", "extracted"))
+    with pytest.raises(taps.TableError, match="refit"):
+        taps.corner_circuits(extracted)
+    # A fitted branch scale of 1.5 applies to the extracted values
+    extracted.write_text(nominal.read_text().replace(",1,0,9600", ",1.5,0,9600").replace("schematic", "extracted"))
+    circuits = taps.corner_circuits(extracted, caps)
+    assert circuits["fast_hot"].branch_f == pytest.approx(tuple(1.5 * (10.5 + bit) * 1e-15 for bit in range(8)))
+    extracted.write_text(nominal.read_text().replace("schematic", "drawn"))
+    with pytest.raises(taps.TableError, match="branch base"):
+        taps.read_kernels(extracted)

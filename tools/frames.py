@@ -12,6 +12,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rundata  # noqa: E402
+import taps  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+LOWPASS_TABLE = ROOT / "build" / "taps" / "lowpass_6mhz.hex"
+KERNEL_FILE = ROOT / "tools" / "kernel.csv"
+DAC_CAPS = ROOT / "build" / "layout" / "sf_dac_caps.txt"
 
 FRAME_S = 130e-9
 FIRST_FRAME_S = 4e-9
@@ -40,10 +46,14 @@ def tone_pair(freq_hz, cm_offset_v=0.0):
     return [Frame(freq_hz, 0.0, cm_offset_v), Frame(freq_hz, 90.0, cm_offset_v)]
 
 
+# Source common mode offsets from 0.30 V: VCM's own window of +/- 30 mV plus the
+# +/- 20 mV that the input may sit away from VCM
+FUNCTION_CM_STEP_V = 0.05
+
 PLANS = {
     "function": [Frame(), Frame()] + tone_pair(1.5e6)
-    + [Frame(0.0, 0.0, 0.02)] + tone_pair(1.5e6, 0.02)
-    + [Frame(0.0, 0.0, -0.02)] + tone_pair(1.5e6, -0.02),
+    + [Frame(0.0, 0.0, FUNCTION_CM_STEP_V)] + tone_pair(1.5e6, FUNCTION_CM_STEP_V)
+    + [Frame(0.0, 0.0, -FUNCTION_CM_STEP_V)] + tone_pair(1.5e6, -FUNCTION_CM_STEP_V),
     "stopband": [Frame(), Frame()] + sum((tone_pair(f) for f in (1.5e6, 5e6, 7e6, 25e6, 60e6, 110e6)), []),
     "image": [Frame(), Frame()] + tone_pair(31.25e6) + tone_pair(93.75e6),
 }
@@ -98,6 +108,25 @@ def read_waveform(path):
 
 def sample_time(index):
     return frame_start(index) + SAMPLE_OFFSET_S
+
+
+# Bank peak
+
+def read_bank(path):
+    """Read wrdata columns: time and v(outp), time and v(outn)."""
+    data = rundata.load_columns(path, 4, min_rows=2)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def bank_peak(times, outp, outn, start_s=None):
+    """Highest single-ended bank voltage on either side after the first frame."""
+    start_s = frame_start(1) if start_s is None else start_s
+    if times[-1] <= start_s:
+        raise MeasureError(f"the bank waveform ends at {times[-1] * 1e9:.1f} ns, before frame 1")
+    later = times >= start_s
+    return float(max(np.max(outp[later]), np.max(outn[later])))
 
 
 # Amplitudes
@@ -191,6 +220,26 @@ def figures_for(name, plan, samples):
     return figures
 
 
+def stopband_prediction(measured_db, corner, table_path=None, kernel_path=None):
+    """The tap tool's stop-band for the run's table with the corner's own kernel, and the gap to the run."""
+    table_path = LOWPASS_TABLE if table_path is None else table_path
+    kernel_path = KERNEL_FILE if kernel_path is None else kernel_path
+    if not corner:
+        raise MeasureError("SIGNOFF_CORNER is not set, so the corner's kernel is unknown")
+    # Take the branch capacitances as the table's build did: extracted ones when present
+    caps_path = DAC_CAPS if DAC_CAPS.is_file() else None
+    try:
+        circuits = taps.corner_circuits(kernel_path, caps_path)
+        if corner not in circuits:
+            raise taps.TableError(f"no kernel for corner '{corner}'")
+        circuit = circuits[corner]
+        words = taps.read_table(table_path)
+    except taps.TableError as error:
+        raise MeasureError(str(error)) from None
+    predicted = taps.lowpass_figures(words, 1.0, circuit)["atten_db"]
+    return {"predicted_atten_db": predicted, "prediction_gap_db": predicted - measured_db}
+
+
 def analysis_seconds(log_path):
     """CPU seconds of the transient, from ngspice's rusage report."""
     path = Path(log_path)
@@ -219,6 +268,10 @@ def measure(name, folder):
         tone = f"{frame.freq_hz / 1e6:g} MHz at {frame.phase_deg:g} deg" if frame.toned else "no tone"
         print(f"frames: frame {index:2d}, {tone}, CM {frame.cm_offset_v * 1e3:+.0f} mV: held {value * 1e3:9.4f} mV")
     figures = figures_for(name, plan, samples)
+    if name == "function":
+        figures["bank_peak_v"] = bank_peak(*read_bank(Path(folder) / "bank.txt"))
+    if name == "stopband":
+        figures.update(stopband_prediction(figures["atten_db"], os.environ.get("SIGNOFF_CORNER", "")))
     figures["cpu_s"] = analysis_seconds(Path(folder) / "run.log")
     return figures
 

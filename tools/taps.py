@@ -22,7 +22,7 @@ LOSS_7MHZ_MIN_DB = 3.3
 
 @dataclasses.dataclass(frozen=True)
 class Circuit:
-    """Slot kernel values of the scanner at its nominal corner."""
+    """Slot kernel values of the scanner at one corner."""
 
     tap_period_s: float = 4e-9
     window_s: float = 1.95e-9
@@ -33,6 +33,12 @@ class Circuit:
     # Branch-node capacitance of bits 0 to 7; it shares its charge with the bank
     # as the branch closes, before the RC charging starts.
     branch_f: tuple = (18.8e-15, 14.0e-15, 14.2e-15, 20.5e-15, 36.2e-15, 72.4e-15, 145e-15, 290e-15)
+    # Bank gain per code unit at turn-off: channel charge that follows the bank voltage.
+    turnoff_gain: float = 0.0
+    # Branch-node relaxation toward the input, as a multiple of its string RC.
+    # Zero means every node has settled to the input by the time its switch closes.
+    relax_scale: float = 0.0
+    label: str = "nominal"
 
     def branch_of_code(self, codes):
         codes = np.asarray(codes, dtype=int)
@@ -49,9 +55,24 @@ class Circuit:
         charged = np.where(codes > 0, 1.0 - np.exp(-self.window_s / tau), 0.0)
         return share, charged, tau
 
+    def gain_of_code(self, codes):
+        codes = np.asarray(codes, dtype=int)
+        return 1.0 + self.turnoff_gain * codes
+
     def alpha_of_code(self, codes, rc_factor=1.0):
+        """Input gain of one tap with its branch nodes settled, turn-off gain included."""
         share, charged, _ = self.kernel(codes, rc_factor)
-        return 1.0 - (1.0 - share) * (1.0 - charged)
+        return self.gain_of_code(codes) * (1.0 - (1.0 - share) * (1.0 - charged))
+
+    def passing_of_code(self, codes, rc_factor=1.0):
+        """Fraction of the bank voltage that one tap keeps."""
+        share, charged, _ = self.kernel(codes, rc_factor)
+        return self.gain_of_code(codes) * (1.0 - share) * (1.0 - charged)
+
+    def node_tau(self, rc_factor=1.0):
+        """Relaxation time of each branch node toward the input while its switch is open."""
+        ohms = self.lsb_ohm / 2.0 ** np.arange(8) + self.source_ohm
+        return rc_factor * self.relax_scale * ohms * np.asarray(self.branch_f)
 
     @property
     def alpha_max(self):
@@ -139,11 +160,22 @@ def table_words(codes, signs):
     return [int(code) | (0x100 if sign < 0 else 0) for code, sign in zip(codes, signs)]
 
 
-def design_table(cutoff_hz, beta, center_hz=0.0, circuit=Circuit()):
+def design_table(cutoff_hz, beta, center_hz=0.0, circuit=Circuit(), passes=3):
     prototype = lowpass_prototype(cutoff_hz, beta, circuit)
     weights = tap_weights(prototype, center_hz, circuit)
-    alphas = fit_alphas(weights, circuit.alpha_max)
-    codes = codes_for_alphas(alphas, circuit)
+    target = weights
+    for _ in range(passes):
+        alphas = fit_alphas(target, circuit.alpha_max)
+        codes = codes_for_alphas(alphas, circuit)
+
+        # Turn-off gain makes a tap keep more than 1 - alpha of the bank: scale each
+        # target by what the recursion assumed over what the later codes really keep.
+        keep = circuit.passing_of_code(codes)
+        assumed = 1.0 - circuit.alpha_of_code(codes)
+        ratio = np.append(np.cumprod((keep / assumed)[::-1])[::-1][1:], 1.0)
+        if np.allclose(ratio, 1.0, rtol=1e-12):
+            break
+        target = weights / ratio
     return table_words(codes, np.sign(weights))
 
 
@@ -154,21 +186,110 @@ def decode(words):
     return words & 0xFF, np.where(words & 0x100, -1.0, 1.0)
 
 
-def response(words, freqs_hz, rc_factor=1.0, circuit=Circuit()):
-    """Complex response of the held sample to a tone, with the exact slot kernel."""
+class Tone:
+    """Unit complex tone at the input, one or more frequencies at once."""
+
+    def __init__(self, freqs_hz):
+        self.omega = 2 * np.pi * np.atleast_1d(np.asarray(freqs_hz, dtype=float))
+        self.phasors = {}
+
+    def phasor(self, time):
+        if time not in self.phasors:
+            self.phasors[time] = np.exp(1j * self.omega * time)
+        return self.phasors[time]
+
+    def steady(self, time, tau):
+        return self.phasor(time) / (1.0 + 1j * self.omega * tau)
+
+    def follow(self, start, begin, end, tau):
+        """A node that starts at start and follows the input through time constant tau."""
+        if tau <= 0:
+            return self.phasor(end)
+        decay = math.exp(-(end - begin) / tau)
+        drive = self.phasor(end) - self.phasor(begin) * decay
+        return start * decay + drive / (1.0 + 1j * self.omega * tau)
+
+
+class Steps:
+    """Piecewise-constant input: levels as (time, value) pairs in time order."""
+
+    def __init__(self, levels):
+        self.levels = sorted(levels)
+        if not self.levels:
+            raise TableError("an input needs at least one level")
+
+    def value(self, time):
+        current = self.levels[0][1]
+        for moment, level in self.levels:
+            if moment <= time:
+                current = level
+        return current
+
+    def steady(self, time, tau):
+        return self.value(time)
+
+    def follow(self, start, begin, end, tau):
+        value = start
+        edges = [begin] + [moment for moment, _ in self.levels if begin < moment < end] + [end]
+        for first, last in zip(edges[:-1], edges[1:]):
+            level = self.value(first)
+            value = level if tau <= 0 else level + (value - level) * math.exp(-(last - first) / tau)
+        return value
+
+
+def run_taps(words, times, source, circuit=Circuit(), rc_factor=1.0, bank=0.0, nodes=None):
+    """Bank voltage after each tap and the branch-node state, slot by slot.
+
+    nodes is a list of (value, time) per bit, or None for nodes settled to the input.
+    """
     codes, signs = decode(words)
-    freqs = np.atleast_1d(np.asarray(freqs_hz, dtype=float))
-    omega = 2 * np.pi * freqs[:, None]
-    share, charged, tau = circuit.kernel(codes, rc_factor)
-    on = codes > 0
-    alphas = 1.0 - (1.0 - share) * (1.0 - charged)
-    later = np.append(np.cumprod((1.0 - alphas)[::-1])[::-1][1:], 1.0)
+    node_tau = circuit.node_tau(rc_factor)
+    if nodes is None:
+        nodes = [(source.steady(times[0], node_tau[bit]), times[0]) for bit in range(8)]
+    nodes = list(nodes)
+    after = []
+    for code, sign, start in zip(codes, signs, times):
+        if code == 0:
+            after.append(bank)
+            continue
+        on = [bit for bit in range(8) if (code >> bit) & 1]
+
+        # Bring each closing node up to the tap and share its charge
+        shared = 0.0
+        for bit in on:
+            value, moment = nodes[bit]
+            value = source.follow(value, moment, start, node_tau[bit])
+            shared = shared + circuit.branch_f[bit] * sign * value
+        branch = sum(circuit.branch_f[bit] for bit in on)
+        bank = (circuit.bank_f * bank + shared) / (circuit.bank_f + branch)
+
+        # Charge through the branch over the conduction window
+        tau = rc_factor * (circuit.bank_f + branch) * (circuit.lsb_ohm / code + circuit.source_ohm + circuit.extra_ohm)
+        end = start + circuit.window_s
+        bank = sign * source.follow(sign * bank, start, end, tau)
+        for bit in on:
+            nodes[bit] = (sign * bank, end)
+
+        # Channel charge at turn-off
+        bank = bank * (1.0 + circuit.turnoff_gain * code)
+        after.append(bank)
+    return after, nodes
+
+
+def response(words, freqs_hz, rc_factor=1.0, circuit=Circuit()):
+    """Complex response of the held sample to a tone, slot by slot."""
     times = np.arange(TAPS) * circuit.tap_period_s
-    tau = np.where(on, tau, 1.0)
-    shared = share * (1.0 - charged)
-    ramp = (np.exp(1j * omega * circuit.window_s) - (1.0 - charged)) / (1.0 + 1j * omega * tau)
-    kernel = np.where(on, shared + ramp, 0.0)
-    return np.sum(signs * kernel * np.exp(1j * omega * times) * later, axis=1)
+    after, _ = run_taps(words, times, Tone(freqs_hz), circuit, rc_factor, bank=0.0)
+    return np.atleast_1d(after[-1])
+
+
+def tap_weights_of_table(words, circuit=Circuit(), rc_factor=1.0):
+    """Kernel of each tap times the passing of every later tap, at DC with settled nodes."""
+    codes, signs = decode(words)
+    gains = circuit.alpha_of_code(codes, rc_factor)
+    passing = circuit.passing_of_code(codes, rc_factor)
+    later = np.append(np.cumprod(passing[::-1])[::-1][1:], 1.0)
+    return signs * np.where(codes > 0, gains, 0.0) * later
 
 
 def lowpass_figures(words, rc_factor=1.0, circuit=Circuit()):
@@ -190,13 +311,31 @@ def image_rejection_db(words, center_hz, image_hz, rc_factor=1.0, circuit=Circui
 
 # Window search
 
+def rc_cases(circuit=Circuit()):
+    return [(circuit, factor) for factor in RC_FACTORS]
+
+
+def worst_figures(words, cases):
+    """Each low-pass figure at its worst over (circuit, RC factor) cases, with the case that set it."""
+    if not cases:
+        raise TableError("no case to take a worst from")
+    worst = {}
+    for circuit, factor in cases:
+        figures = lowpass_figures(words, factor, circuit)
+        for name in ("atten_db", "gain_5mhz_db", "loss_7mhz_db"):
+            if name not in worst or figures[name] < worst[name][0]:
+                worst[name] = (figures[name], f"{circuit.label} RC x{factor:.2f}")
+    return worst
+
+
 def choose_lowpass(circuit=Circuit(), betas=np.arange(8.0, 14.01, 0.5), cutoffs_hz=np.arange(5.0e6, 6.51e6, 0.1e6),
-                   design_factors=(1.0, 1.05, 1.1, 1.15, 1.2)):
-    """Largest worst-case stop-band over the RC factors with the bandwidth inside 5 to 7 MHz.
+                   design_factors=(1.0, 1.05, 1.1, 1.15, 1.2), cases=None):
+    """Largest worst-case stop-band over the cases with the bandwidth inside 5 to 7 MHz.
 
     The table may be designed for an RC above nominal, because the slow corner
     (RC x1.27) loses more stop-band than the fast one gains.
     """
+    cases = rc_cases(circuit) if cases is None else cases
     best = None
     for design_factor in design_factors:
         design_circuit = dataclasses.replace(circuit, bank_f=circuit.bank_f * design_factor)
@@ -206,17 +345,136 @@ def choose_lowpass(circuit=Circuit(), betas=np.arange(8.0, 14.01, 0.5), cutoffs_
                     words = design_table(cutoff, beta, 0.0, design_circuit)
                 except TableError:
                     continue
-                figures = [lowpass_figures(words, factor, circuit) for factor in RC_FACTORS]
-                if min(f["gain_5mhz_db"] for f in figures) < GAIN_5MHZ_MIN_DB:
+                worst = worst_figures(words, cases)
+                if worst["gain_5mhz_db"][0] < GAIN_5MHZ_MIN_DB:
                     continue
-                if min(f["loss_7mhz_db"] for f in figures) < LOSS_7MHZ_MIN_DB:
+                if worst["loss_7mhz_db"][0] < LOSS_7MHZ_MIN_DB:
                     continue
-                worst = min(f["atten_db"] for f in figures)
-                if best is None or worst > best.worst_db:
-                    best = Choice(worst, cutoff, beta, design_factor, words)
+                if best is None or worst["atten_db"][0] > best.worst_db:
+                    best = Choice(worst["atten_db"][0], cutoff, beta, design_factor, words)
     if best is None:
-        raise TableError("no window meets the bandwidth at every RC factor")
+        raise TableError("no window meets the bandwidth at every case")
     return best
+
+
+# Kernel and branch capacitance files
+
+KERNEL_CORNERS = ("tt", "slow_cold", "fast_hot")
+KERNEL_COLUMNS = ("corner", "window_ps", "turnoff_gain_ppm", "relax_scale", "branch_scale", "string_ff",
+                  "unit_ohm", "cap_unit_ff", "fit_error_lsb", "branch_base")
+# rppd units between the input and each branch node, bits 0 to 7
+STRING_UNITS = (16, 8, 4, 2, 1, 2, 4, 8)
+BRANCH_BASES = ("schematic", "extracted")
+# Kit values at tt of the rppd unit and the cap_cmim unit behind the nominal circuit
+UNIT_OHM_NOMINAL = 9.6e3
+CAP_UNIT_NOMINAL_F = 0.25e-12
+
+
+def circuit_for(unit_ohm, cap_unit_f, window_ps, turnoff_gain_ppm, relax_scale, branch_scale, string_ff,
+                base=Circuit()):
+    """Circuit at a corner from its measured units and fitted terms.
+
+    string_ff is the body capacitance per rppd unit that a branch node shares in
+    effect; the extracted node capacitance leaves the resistor bodies out.
+    """
+    return dataclasses.replace(
+        base,
+        window_s=window_ps * 1e-12,
+        lsb_ohm=base.lsb_ohm * unit_ohm / UNIT_OHM_NOMINAL,
+        bank_f=base.bank_f * cap_unit_f / CAP_UNIT_NOMINAL_F,
+        branch_f=tuple(value * branch_scale + string_ff * 1e-15 * units
+                       for value, units in zip(base.branch_f, STRING_UNITS)),
+        turnoff_gain=turnoff_gain_ppm * 1e-6,
+        relax_scale=relax_scale,
+    )
+
+
+def read_kernels(path):
+    """Fitted kernel terms per corner, from the generated kernel file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TableError(f"{path}: cannot read kernel file ({error.strerror})") from None
+    rows = [line.split(",") for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if not rows or tuple(rows[0]) != KERNEL_COLUMNS:
+        raise TableError(f"{path}: the first row is not the header {','.join(KERNEL_COLUMNS)}")
+    kernels = {}
+    for row in rows[1:]:
+        if len(row) != len(KERNEL_COLUMNS):
+            raise TableError(f"{path}: row '{','.join(row)}' has {len(row)} fields")
+        try:
+            numbers = [float(value) for value in row[1:-1]]
+        except ValueError:
+            raise TableError(f"{path}: row '{','.join(row)}' is not numeric") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise TableError(f"{path}: row '{','.join(row)}' is not finite")
+        if row[-1] not in BRANCH_BASES:
+            raise TableError(f"{path}: branch base '{row[-1]}' is not one of {', '.join(BRANCH_BASES)}")
+        kernels[row[0]] = dict(zip(KERNEL_COLUMNS[1:-1], numbers), branch_base=row[-1])
+    missing = [corner for corner in KERNEL_CORNERS if corner not in kernels]
+    if missing:
+        raise TableError(f"{path}: no kernel for {', '.join(missing)}")
+    return kernels
+
+
+def kernel_circuit(corner, path, base=Circuit()):
+    kernels = read_kernels(path)
+    if corner not in kernels:
+        raise TableError(f"{path}: no kernel for corner '{corner}'")
+    row = kernels[corner]
+    circuit = circuit_for(row["unit_ohm"], row["cap_unit_ff"] * 1e-15, row["window_ps"], row["turnoff_gain_ppm"],
+                          row["relax_scale"], row["branch_scale"], row["string_ff"], base)
+    return dataclasses.replace(circuit, label=corner)
+
+
+def corner_circuits(path, caps_path=None):
+    """Circuit of each measured corner, its branch scale applied to the base that it was fitted on."""
+    if caps_path:
+        base, name = Circuit(branch_f=read_branch_caps(caps_path)), "extracted"
+    else:
+        base, name = Circuit(), "schematic"
+    kernels = read_kernels(path)
+    for corner in KERNEL_CORNERS:
+        if kernels[corner]["branch_base"] != name:
+            raise TableError(f"{path}: the {corner} kernel was fitted on {kernels[corner]['branch_base']} branch "
+                             f"capacitances, not {name} ones; refit it with make kernel")
+    return {corner: kernel_circuit(corner, path, base) for corner in KERNEL_CORNERS}
+
+
+def kernel_cases(path, caps_path=None):
+    """Each measured corner at its own RC, and the typical kernel across the RC spread."""
+    corners = corner_circuits(path, caps_path)
+    cases = [(corners[corner], 1.0) for corner in KERNEL_CORNERS]
+    cases += [(corners["tt"], factor) for factor in RC_FACTORS if factor != 1.0]
+    return corners["tt"], cases
+
+
+def read_branch_caps(path):
+    """Branch capacitance per bit, the mean of the P and N nodes, from `name value_fF` lines."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TableError(f"{path}: cannot read branch capacitances ({error.strerror})") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise TableError(f"{path}:{number}: expected 'name value_fF', got '{line.strip()}'")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise TableError(f"{path}:{number}: '{fields[1]}' is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise TableError(f"{path}:{number}: {fields[0]} has {value} fF")
+        values[fields[0]] = value
+    missing = [f"{side}{bit}" for bit in range(8) for side in "PN" if f"{side}{bit}" not in values]
+    if missing:
+        raise TableError(f"{path}: no capacitance for {', '.join(missing)}")
+    return tuple(0.5e-15 * (values[f"P{bit}"] + values[f"N{bit}"]) for bit in range(8))
 
 
 # Table files
@@ -261,37 +519,58 @@ def write_response(path, words, center_hz, circuit=Circuit()):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Design the screenfilter tap tables.")
     parser.add_argument("--out", default="build/taps", help="output folder")
+    parser.add_argument("--kernel", help="fitted slot kernel per corner (tools/kernel.csv)")
+    parser.add_argument("--caps", help="extracted branch-node capacitances, 'name value_fF' lines")
     parser.add_argument("--window-ps", type=float, default=Circuit.window_s * 1e12)
     parser.add_argument("--lsb-kohm", type=float, default=Circuit.lsb_ohm / 1e3)
     parser.add_argument("--bank-pf", type=float, default=Circuit.bank_f * 1e12)
     args = parser.parse_args(argv)
 
-    circuit = Circuit(window_s=args.window_ps * 1e-12, lsb_ohm=args.lsb_kohm * 1e3, bank_f=args.bank_pf * 1e-12)
+    # Pick the branch capacitances and the kernel
+    base = Circuit(window_s=args.window_ps * 1e-12, lsb_ohm=args.lsb_kohm * 1e3, bank_f=args.bank_pf * 1e-12)
+    if args.caps:
+        caps_note = f"branch capacitance from {args.caps}"
+    else:
+        caps_note = "branch capacitance from the schematic estimates"
+    if args.kernel:
+        circuit, cases = kernel_cases(args.kernel, args.caps)
+        kernel_note = f"kernel from {args.kernel}, worst over " + ", ".join(
+            f"{case.label} RC x{factor:.2f}" for case, factor in cases)
+    else:
+        if args.caps:
+            base = dataclasses.replace(base, branch_f=read_branch_caps(args.caps))
+        circuit, cases = base, rc_cases(base)
+        kernel_note = "nominal kernel, worst over RC x" + ", x".join(f"{factor:.2f}" for factor in RC_FACTORS)
+    print(f"taps: {caps_note}")
+    print(f"taps: {kernel_note}")
+
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     source = "written by tools/taps.py; do not edit"
-    kernel = f"window {circuit.window_s * 1e12:.0f} ps, bank {circuit.bank_f * 1e12:.2f} pF, LSB {circuit.lsb_ohm / 1e3:.1f} kOhm"
+    kernel = (f"window {circuit.window_s * 1e12:.0f} ps, bank {circuit.bank_f * 1e12:.2f} pF, "
+              f"LSB {circuit.lsb_ohm / 1e3:.1f} kOhm, turn-off gain {circuit.turnoff_gain * 1e6:.1f} ppm per code, "
+              f"node relaxation x{circuit.relax_scale:.2f}")
 
     # Design the low-pass bin
     print("taps: searching the low-pass window")
-    choice = choose_lowpass(circuit)
+    choice = choose_lowpass(circuit, cases=cases)
     cutoff, beta, lowpass = choice.cutoff_hz, choice.beta, choice.words
     design_circuit = dataclasses.replace(circuit, bank_f=circuit.bank_f * choice.design_factor)
     window = f"cutoff {cutoff / 1e6:.2f} MHz, Kaiser beta {beta:.1f}, designed at RC x{choice.design_factor:.2f}"
     print(f"taps: low-pass {window}, worst stop-band {choice.worst_db:.1f} dB")
-    for factor in RC_FACTORS:
-        figures = lowpass_figures(lowpass, factor, circuit)
-        print(f"taps:   RC x{factor:.2f}: " + ", ".join(f"{k} {v:.2f}" for k, v in figures.items()))
+    for case, factor in cases:
+        figures = lowpass_figures(lowpass, factor, case)
+        print(f"taps:   {case.label} RC x{factor:.2f}: " + ", ".join(f"{k} {v:.2f}" for k, v in figures.items()))
     write_table(out / "lowpass_6mhz.hex", lowpass,
-                [source, f"6 MHz low-pass bin, {window}", kernel])
+                [source, f"6 MHz low-pass bin, {window}", kernel, caps_note, kernel_note])
     write_response(out / "lowpass_6mhz.csv", lowpass, 0.0, circuit)
 
     # Design the 31.25 MHz bin from the same prototype
     bandpass = design_table(cutoff, beta, 31.25e6, design_circuit)
-    rejections = [image_rejection_db(bandpass, 31.25e6, 93.75e6, f, circuit) for f in RC_FACTORS]
+    rejections = [image_rejection_db(bandpass, 31.25e6, 93.75e6, factor, case) for case, factor in cases]
     print("taps: 31.25 MHz bin image rejection " + ", ".join(f"{r:.1f}" for r in rejections) + " dB")
     write_table(out / "bandpass_31mhz.hex", bandpass,
-                [source, f"31.25 MHz band-pass bin, {window}", kernel])
+                [source, f"31.25 MHz band-pass bin, {window}", kernel, caps_note, kernel_note])
     write_response(out / "bandpass_31mhz.csv", bandpass, 31.25e6, circuit)
 
     # Read both back

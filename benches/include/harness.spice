@@ -40,10 +40,13 @@ Rcr2 cr2_a cr2_i 200
 Rcr1 cr1_a cr1_i 200
 Rcr0 cr0_a cr0_i 200
 
-* source, 50 Ohm per side, common mode referred to VCM
+* source, 50 Ohm per side
+* The source sets its own common mode, independent of VCM. The stimulus file
+* carries each frame's offset from it plus the half tone per side.
+.param source_cm=0.30
 Astim [stim_p stim_n] stimulus_model
-Bemfp emf_p 0 V = v(vcm) + v(stim_p)
-Bemfn emf_n 0 V = v(vcm) + v(stim_n)
+Vcmp emf_p stim_p dc {source_cm}
+Vcmn emf_n stim_n dc {source_cm}
 Rsp emf_p inp 50
 Rsn emf_n inn 50
 
