@@ -67,7 +67,7 @@ CWGR gr 0 15f
 VBANK bank 0 {vbank}
 .subckt probe line bank
 ECOPY gate 0 line 0 1
-XM bank gate bank 0 sg13_lv_nmos w=35.2u l=0.13u ng=16 ad=6.688p as=7.348p pd=41.28u ps=46.28u
+XM bank gate bank 0 sg13_lv_nmos w=40u l=0.13u ng=16 ad=7.6p as=8.35p pd=46.08u ps=51.68u
 .ends probe
 XPT7 gt7 bank probe
 XPT6 gt6 bank probe
