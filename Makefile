@@ -65,7 +65,7 @@ $(KERNEL_SOURCES): tools/kernel.py $(PYTHON)
 # Fit the slot kernel at every corner; a run whose post script fails still leaves its wave for the fit
 .PHONY: kernel kernel-weights
 kernel: $(KERNEL_SOURCES) $(EXTRACTED) $(PYTHON)
-	signoff sim signoff/screenfilter.toml kernel --corner $(KERNEL_CORNERS) -j 2 --out $(BUILD)/signoff/kernel || echo "kernel: a run reported a failure, fitting what the runs left"
+	signoff sim signoff/screenfilter.toml kernel --corner $(KERNEL_CORNERS) -j 3 --out $(BUILD)/signoff/kernel || echo "kernel: a run reported a failure, fitting what the runs left"
 	$(PYTHON) tools/kernel.py fit --out $(KERNEL) $(if $(wildcard $(DAC_CAPS)),--caps $(DAC_CAPS)) \
 		--tt $(BUILD)/signoff/kernel/spec/kernel/tt \
 		--slow-cold $(BUILD)/signoff/kernel/spec/kernel/slow_cold \

@@ -88,7 +88,7 @@ XPX0 gx0 bank probe
 
 * one resistor unit at the corner
 VUNIT unit 0 0.1
-XRUNIT unit 0 0 rppd w=0.7u l=26u b=0
+XRUNIT unit 0 0 rppd w=1u l=37.07u b=0
 
 .control
 set num_threads=1

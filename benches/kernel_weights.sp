@@ -26,9 +26,9 @@ CWOP outp 0 20f
 CWON outn 0 20f
 CWCM vcm 0 30f
 
-* one resistor unit at 0.1 V
+* one resistor unit of sf_dac at 0.1 V
 VUNIT unit 0 0.1
-XRUNIT unit 0 0 rppd w=0.7u l=26u b=0
+XRUNIT unit 0 0 rppd w=1u l=37.07u b=0
 
 * one bank capacitor unit charged by 1 uA from 1 ns to 11 ns
 ICAP 0 cu pwl(0 0 0.99n 0 1.01n 1u 10.99n 1u 11.01n 0)

@@ -33,6 +33,40 @@ Operating-point fallback
    point cannot be switched off. The DNL deck checks instead that the sweep plot holds
    all its points; a fallback that succeeds silently is not detected.
 
+Switch overdrive at the bank peak
+   The whole scanner holds the bank well above the source common mode: with the source
+   at 0.35 V (VCM's window plus 20 mV) the function bench printed a bank peak of
+   0.436 V at slow_cold, from the full-scale tone and the gate feedthrough that the
+   taps pump into the bank. The unit switch of 1.75 um fingers gave 3.47 % of R_u at
+   0.425 V, and 2.2 um fingers 3.23 % at 0.44 V (row: 3 %). Ron rises steeply there
+   because the overdrive is small (2.2 um: 1.86 % at 0.40 V, 3.82 % at 0.45 V). The
+   fingers are 2.5 um (2.7 % at 0.44 V), and dac_ron, dnl and follower check at
+   0.44 V. The gate load rose by 43 % against the first circuit, so the drivers were
+   retimed.
+
+Major-carry DNL on the drawn core
+   With 0.7 x 26 um resistor units (sigma(R)/R of 0.45 % from both kit terms) the worst
+   of 40 seeds moved between 0.68 and 1.03 LSB from one extraction to the next, because
+   each extraction lists the devices in another order and so draws other mismatch. The
+   limit sat at about 3.5 sigma of the worst of 80 draws (40 seeds, two sides). The
+   units are 1.0 x 37.07 um, the same resistance with twice the area
+   (sigma(R)/R 0.30 %), and the worst of 40 seeds is 0.55 LSB.
+
+Capacitance of the drawn branch nodes
+   The first drawing put the generator's full-height Metal2 on the source and drain
+   strips of every switch finger. Drain to source coupling then gave bit 7's branch
+   node 283 fF of wiring and OUTP 602 fF. With the strips on Metal1 alone they are
+   198 fF and 425 fF (2.2 um fingers). Gate lines at 0.6 um pitch coupled about 48 fF
+   to their neighbours; they are at 1.0 um pitch.
+
+Finger count of the extraction
+   Magic writes every switch finger as its own device, 1,020 transistors against 76 in
+   the schematic, which would have multiplied the CPU time of every whole-scanner run.
+   tools/fingers.py merges parallel fingers with the same nets into one device with
+   their summed width and junctions and keeps every capacitor (32 devices). Each bit's
+   unit switches become one device, so they share one mismatch draw. Their Ron is under
+   3 % of R, so the DNL hardly depends on it.
+
 Drivers
 -------
 
@@ -63,6 +97,28 @@ VCM spread
    VCM made as IBIAS times an rppd resistance spread from 0.247 V to 0.345 V over the
    corners. The output device now runs at a quarter of the reference device's current
    density, whose extra Vgs rises where the resistor falls, giving 0.293 V to 0.314 V.
+
+VCM over temperature
+   The quarter-density step left VCM rising about 0.3 mV/K at every process corner:
+   0.351 V at ss, 1.08 V and 85 C, and 0.257 V at ff, 1.32 V and -40 C, outside the
+   0.27 to 0.33 V window. With the bench current ideal, the I x R term moves with the
+   rppd sheet (+/-10 % between wcs and bcs), and every kit resistor moves the same way.
+   Running the follower at the diode's density with a longer reference resistor
+   cancelled the temperature slope (+0.05 mV/K) but left the process spread (0.261 to
+   0.343 V) and raised the reset residual at slow_cold to 2.14 %. The reference is now
+   a thick-oxide diode against a short thin-oxide follower, so VCM is mostly the
+   difference of two threshold voltages that the kit's corners move together, and the
+   resistor carries only about 50 mV. VCM stays within 0.290 to 0.310 V at both
+   temperature ends of tt, slow_cold and fast_hot, and at sf and fs. The bias source now
+   has 0.15 V to VDDA at slow_cold, which the row ibias_compliance holds.
+
+VCM under mismatch in the loop-gain bench
+   The loop-gain bench takes the degeneration resistance from a replica resistor, which
+   gets a mismatch draw of its own. Under mismatch the replica no longer equals the
+   cell's resistor, the injection arithmetic fails and the bench reports a wrong loop
+   gain (65.7 dB against 26.5 dB measured directly in the same sample). VCM under
+   mismatch is taken from an operating-point bench of its own (bench vcm), and the
+   loop-gain bench runs without mismatch.
 
 Phase margin
    With 29 pF of decoupling the loop had 44 degrees with the reset switches open at tt.

@@ -25,8 +25,9 @@ Findings on the plan
        +1.6 to +4.6 LSB before mismatch.
      - fatal
      - Every branch has the same Ron/R by construction. The switch of each bit is built
-       from identical 1.75 um fingers in proportion to the branch conductance, so bits 0
-       to 3 have one switch per path and no internal switch nodes.
+       from identical fingers (2.5 um since the first-circuit review) in proportion to the
+       branch conductance, so bits 0 to 3 have one switch per path and no internal switch
+       nodes.
      - Bench ``dac_ron`` (row ``dac_ron_match``) at every corner; bench ``dnl``, 40 seeds
        at slow_cold (row ``dnl``).
    * - R2
@@ -127,9 +128,11 @@ Cases from the second reading
      - No bench uses the extracted DAC, so the stop-band, image, DNL and agreement rows
        can pass on schematics.
      - serious
-     - The DAC layout with DRC, LVS and extraction is a part not built yet. Those rows
-       are judged on the schematic until then and stand in ``signoff/pending``.
-     - Not built yet (pending).
+     - The DAC core is drawn in Magic (``layout/sf_dac.tcl``) and checked in its own
+       configuration, and every bench of the scanner simulates its extraction. A missing
+       extraction fails the run.
+     - ``signoff/sf_dac.toml`` (DRC, LVS, the DNL row on the extracted core);
+       ``signoff/screenfilter.toml`` simulates ``build/layout/sf_dac_extracted.spice``.
    * - S3
      - ``run`` had no defined behaviour, and a frame could start with ``run`` low and
        still be marked VALID.

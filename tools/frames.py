@@ -46,9 +46,10 @@ def tone_pair(freq_hz, cm_offset_v=0.0):
     return [Frame(freq_hz, 0.0, cm_offset_v), Frame(freq_hz, 90.0, cm_offset_v)]
 
 
-# Source common mode offsets from 0.30 V: VCM's own window of +/- 30 mV plus the
-# +/- 20 mV that the input may sit away from VCM
-FUNCTION_CM_STEP_V = 0.05
+# Source common mode offsets from 0.30 V: VCM's measured spread over corners,
+# temperature ends and mismatch (0.290 to 0.314 V) plus the +/- 20 mV that the
+# input may sit away from VCM
+FUNCTION_CM_STEP_V = 0.035
 
 PLANS = {
     "function": [Frame(), Frame()] + tone_pair(1.5e6)
