@@ -36,7 +36,8 @@ XCU cu 0 cap_cmim w=12.86u l=12.86u
 RCU cu 0 1e12
 
 * The bank floats between reset and taps; rshunt gives it a DC path for the
-* operating point. Tolerances sit under a tenth of an LSB of code 255.
+* operating point. Tolerances keep two equal frames within a quarter LSB of code
+* 255; reltol 1e-4 costs twice the CPU time.
 .options method=gear reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 rshunt=1e12
 .ic v(cu)=0
 .save v(outp) v(outn) i(vunit) v(cu)

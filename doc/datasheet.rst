@@ -108,28 +108,114 @@ Tap tables
 3. It runs the alpha recursion backwards from the last tap, alpha = h / prod(1 - alpha) over
    the later taps, with the gain set by bisection so that the largest alpha is that of code
    255.
-4. It picks for each tap the code whose alpha is nearest, with the exact slot kernel: the
-   branch-node charge shared at the start of the tap, then RC charging through the DAC
-   conductance, the 50 Ohm source and the switch over the conduction window.
+4. It picks for each tap the code whose alpha is nearest, with a slot kernel measured on
+   transistors: the branch-node charge shared as the switches close, RC charging through
+   the DAC conductance, the 50 Ohm source and the switch over the conduction window, the
+   memory that the branch nodes carry across the return slot, and a turn-off gain that
+   grows with the code.
 5. It repeats this over Kaiser beta, cutoff and the RC used for the design, and keeps the
-   table with the best worst-case stop-band at RC factors 0.80, 1.00 and 1.27, with the
-   5 MHz gain above -2.5 dB and the 7 MHz loss above 3.3 dB at each.
+   table with the best worst-case stop-band over five cases (the kernels of tt, slow_cold
+   and fast_hot, and tt at RC x0.80 and x1.27), with the 5 MHz gain above -2.5 dB and the
+   7 MHz loss above 3.3 dB in each.
 
-The 6 MHz low-pass bin uses a 5.0 MHz cutoff, Kaiser beta 10.0, designed at 1.1 times the
-nominal RC. On the tool's own kernel it reaches 44.4, 47.2 and 43.9 dB at the three RC
-factors. The 31.25 MHz bin uses the same prototype.
+The kernel terms come from the ``kernel`` bench (drivers, the extracted DAC, bank and
+common-mode generator on transistors; single-tap, stepped-input and two-tap frames, each
+also with the input inverted), fitted per corner by ``make kernel`` into
+``tools/kernel.csv``, which is committed with its generator. The branch capacitances are
+those of the extracted DAC (``build/layout/sf_dac_caps.txt``) times a fitted scale. The CI
+rows ``kernel_alpha``, ``kernel_frames`` and ``kernel_floor`` hold the committed kernel to
+the transistors at every corner, so a change of the circuit that is not refitted fails.
+
+.. list-table:: Slot kernel fitted by ``make kernel`` (extracted DAC)
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Conduction window
+     - 1807 ps
+     - 1852 ps
+     - 1753 ps
+   * - Turn-off gain per code (code 255 gains 255 times this)
+     - 86 ppm
+     - 53 ppm
+     - 110 ppm
+   * - Branch-node relaxation, times the string's RC
+     - 1.61
+     - 1.80
+     - 1.52
+   * - Scale on the extracted branch capacitance
+     - 1.57
+     - 1.36
+     - 1.68
+   * - Resistor body per unit
+     - 1.33 fF
+     - 1.61 fF
+     - 1.18 fF
+
+The 6 MHz low-pass bin uses a 5.3 MHz cutoff and Kaiser beta 8.0, designed at 1.2 times the
+nominal RC. On the tool's kernels it reaches 48.8, 48.5 and 49.0 dB at tt, slow_cold and
+fast_hot, and 45.9 dB at tt with RC x1.27. The 31.25 MHz bin uses the same prototype.
 
 The tables differ from the filter published in the dissertation the design rests on (Sinha,
 2017, Section 2.2.2) in these ways:
 
 - The prototype is a Kaiser window converted to minimum phase, not a convex optimisation
   with spectral factorisation.
-- Alpha comes from the exact exponential of each slot, 1 - exp(-T/RC), not T/RC, and
-  includes the branch charge that return-to-infinity shares at every tap.
+- Alpha comes from a slot-by-slot kernel measured on transistors, with the exact
+  exponential of each slot, 1 - exp(-T/RC), not T/RC. It includes the branch charge that
+  return-to-infinity shares at every tap, the branch nodes' memory across the return slot
+  and the switches' turn-off gain.
 - The bank is reset every frame, so the filter is a pure FIR; the recursive term of the
   published response (the product of 1 - alpha over a period) does not appear.
 - Codes are 8 bits with the sign on the mixer, chosen by nearest alpha.
-- The table is designed against the RC spread of the corners, not at nominal RC.
+- The table is designed against the corners' kernels and the RC spread, not at nominal RC.
+
+Drawn DAC core
+--------------
+
+The DAC core with its mixer switches is drawn by ``layout/sf_dac.tcl``, a Magic script that
+places the kit's rppd and NMOS generator cells (``make layout``; the GDS and the extraction
+are written to ``build/layout`` and never committed). ``signoff/sf_dac.toml`` checks it with
+the kit's DRC deck and LVS against ``cells/sf_dac.spice``, and every bench of the scanner
+simulates its extraction (capacitance only, with parallel fingers merged by
+``tools/fingers.py``).
+
+.. image:: img/sf_dac_layout.png
+
+The array has 98 columns at 3.5 um: the 90 resistor units (1.0 x 37.07 um) and four dummy
+columns at each end, tied to VSS. Each column carries its unit and, below it, one switch to
+OUTP and one to OUTN. The units of bits 4 to 7 alternate between P and N and are mirrored
+about the centre of the array, and every unit has the same wire to its own switch. Each
+series string's units are adjacent, with bit 0 on the left of the parallel block and bits 1
+to 3 on its right, so the series bits are not centred on the array. They carry 15 of the
+255 LSB, so a linear gradient across the array moves them little. The through and cross
+switch of a series bit is one device each, so they cannot be interleaved.
+
+.. list-table:: Drawn core
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Size
+     - 343 x 86 um
+   * - DRC (kit deck) and LVS
+     - no violation, match
+   * - Wiring capacitance, bit 7 branch node, P and N
+     - 217, 226 fF
+   * - Wiring capacitance, OUTP and OUTN
+     - 466, 459 fF
+   * - Input and output bus resistance to the array centre (hand estimate)
+     - 0.37 and 0.25 Ohm, 0.061 % and 0.042 % of a full-scale branch
+   * - Gate line resistance to the array centre (hand estimate, not simulated)
+     - 25 Ohm
+
+Extraction is capacitance only, so the bus and gate-line resistances above are estimates
+from the drawing and no bench simulates them. The extraction is not symmetric between the
+two sides (OUTP carries 7 fF more than OUTN and INN 10 fF more than INP), and the gate lines
+couple unequally to OUTP and OUTN. The held sample of an untoned frame therefore carries an
+offset of several LSB, which every frame measurement removes with its untoned frame.
 
 Performance
 -----------

@@ -187,3 +187,29 @@ Branch charge in the tap tool
    Each branch node holds 14 to 290 fF, which it shares with the bank when its switch
    closes. For code 1 that more than doubles the intended alpha. The tap tool includes
    the charge sharing in its slot kernel and picks each code by its alpha.
+
+Slot kernel
+-----------
+
+Stop-band of the extracted core
+   With the first table the extracted DAC lost 4.5 dB of 25 MHz attenuation at tt against
+   the schematic (38.3 dB against 42.7 dB, both on the 2.2 um design), because the drawn
+   branch nodes and buses carry far more capacitance than the estimates. The tap tool now
+   takes the extracted node capacitances and a slot kernel fitted to transistors.
+
+Offset in the kernel frames
+   The extracted DAC puts a differential offset of 6.6 to 7.3 LSB of code 255 on the bank
+   at every code-255 tap, independent of the input, because its gate lines couple unequally
+   to OUTP and OUTN. Fitted directly, the kernel missed by 3.5 LSB. Every kernel frame is
+   now run a second time with the input inverted, and the halved difference is fitted.
+
+Input step at slow_cold
+   At slow_cold the switches still conduct a few hundred picoseconds after TAP falls.
+   Dropping the input 0.25 ns after TAP fell, between the two taps of a pair, cost 3 LSB;
+   the input now drops only after the first tap has been read.
+
+Kernel bench tolerances
+   With reltol 1e-4 the kernel bench took 8 CPU minutes per corner. With reltol 1e-3 two
+   equal frames differed by 0.54 LSB of code 255 (row: 0.25 LSB); with 3e-4 they differ
+   by 0.16 LSB, and with five codes per set in place of eight the bench takes about
+   4 CPU minutes.

@@ -151,3 +151,116 @@ Cases from the second reading
      - ``tests/test_sequencer_timing.py``: loads end at each of the 65 slots and the
        first VALID frame's taps are checked against the new table; a planted bug that
        ignores ``load`` at the frame boundary must fail it.
+
+Findings on the first circuit
+-----------------------------
+
+The first whole circuit (schematic, three corners) was reviewed after it ran: its
+netlists, benches, measurement code, sequencer RTL and waveforms were read and a few short
+runs were made. C1 to C7 and C13 are repaired in the drawn design. C8 to C12 concern the
+sequencer and its power, whose repairs come with the model, the sequencer bench and the
+OpenROAD flow; they are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The transistors sat 3.6 to 8.2 dB under the tap tool's stop-band at the corner's
+       own RC. The tool's slot kernel carried only branch sharing and RC charging.
+     - serious
+     - Single-tap, stepped-input and two-tap frames on the drivers, the extracted DAC,
+       the bank and the common-mode generator measure the conduction window, the turn-off
+       gain per code, the branch capacitance and the memory of the branch nodes across
+       the return slot. ``make kernel`` fits them per corner into ``tools/kernel.csv``,
+       and the tool designs the tables for the worst of the three measured kernels. The
+       stopband bench prints the tool's prediction beside the measurement.
+     - Bench ``kernel`` at every corner (rows ``kernel_alpha``, ``kernel_frames``,
+       ``kernel_floor``); bench ``stopband`` (figures ``predicted_atten_db`` and
+       ``prediction_gap_db``); ``make kernel-weights`` outside CI.
+   * - C2
+     - The bank peaks at 0.425 V and more at slow_cold, where the unit switch reached
+       3.47 % of R_u (row: 3 %). Every block bench checked 0.40 V.
+     - serious
+     - The function bench prints ``bank_peak_v``. Switch fingers widened to 2.5 um and the
+       drivers retimed. dac_ron, dnl and follower check at 0.44 V, above the printed peak.
+     - Bench ``function`` (figure ``bank_peak_v``); rows ``dac_unit_ron``,
+       ``dac_ron_match``, ``dnl``, ``follower_headroom``.
+   * - C3
+     - VCM rose about 0.3 mV/K and left 0.27 to 0.33 V at ss, 85 C (0.351 V) and at ff,
+       -40 C (0.257 V); the locked corners never pair them.
+     - serious
+     - The reference is a thick-oxide diode against a thin-oxide follower, so VCM is
+       mostly a threshold difference and moves 0.290 to 0.310 V over process and both
+       temperature ends.
+     - Bench ``vcm`` at -40 C and 85 C at every corner (row ``cmgen_vcm_temperature``)
+       and with 20 mismatch seeds (row ``cmgen_vcm_mismatch``); ``make crossed``.
+   * - C4
+     - The harness drove both inputs from an ideal copy of VCM, an ideal amplifier
+       between sf_cmgen and sf_dac.
+     - serious
+     - Each side has its own 0.30 V source behind 50 Ohm. The function bench steps the
+       source common mode by +/- 35 mV, VCM's measured spread plus 20 mV.
+     - Every whole-scanner bench (``benches/include/harness.spice``); ``make crossed``
+       runs stop-band and image at +/- 20 mV.
+   * - C5
+     - ``function.gain_db`` was the lowest of three gains against a two-sided row, so
+       +1.5 dB at one common mode passed.
+     - serious
+     - The bench prints the gain with the least margin to either limit.
+     - ``tests/test_frames.py`` (an out-of-window gain at each common mode in turn, both
+       orders).
+   * - C6
+     - The noise post script passed truncated spectra, fell back to 27 C and 1.2 V when
+       the corner variables were unset, had no known-answer test and left out the branch
+       nodes' kT/C shared at each tap.
+     - serious
+     - The script requires the full frequency grid and the corner variables, carries the
+       branch share, and its arithmetic is a tested function.
+     - ``tests/test_noise.py`` (RC taps give 2kT/C within 2 %, one unit gives its sheet
+       resistance, truncated and missing inputs fail); bench ``noise``.
+   * - C7
+     - The tap tool's min and max picks were never tested with more than one candidate.
+     - serious
+     - Each pick is tested with unequal candidates in both orders.
+     - ``tests/test_taps.py``.
+   * - C8
+     - Falling-edge registers of the sequencer miss timing at the slow corner (-0.63 ns).
+     - serious
+     - Load TH/CR on every falling edge and decode hold and frame_good in rising-edge
+       flops. Not built yet.
+     - Flow bench slack at slow and fast (not built yet, pending).
+   * - C9
+     - The reset release is not synchronised and the tap pointer is never realigned.
+     - serious
+     - A reset synchroniser for every flop and tap 0 re-staged at every reset slot. Not
+       built yet.
+     - Reset test and sequencer bench (not built yet, pending).
+   * - C10
+     - The staging-enable path misses a full cycle at the slow corner (-0.61 ns).
+     - serious
+     - Register the staging enable one clock early. Not built yet.
+     - Flow bench slack (not built yet, pending).
+   * - C11
+     - The sequencer takes 2.86 mW at typical, 3.60 mW at fast.
+     - serious
+     - A registered 5-bit tap index in place of the one-hot pointer, power from the
+       routed netlist. Not built yet.
+     - Power bench at tt (the present figure still uses the first sequencer).
+   * - C12
+     - The power script parses the VCD by hand and skips unmatched nets.
+     - serious
+     - Read a gate-level VCD with OpenSTA's read_vcd and fail on any unannotated driver
+       pin. Not built yet.
+     - Power bench (not built yet, pending).
+   * - C13
+     - ``.ci/run`` skipped configurations named ``signoff/dev*``.
+     - minor
+     - ``.ci/run`` runs every configuration in ``signoff/`` and prints its wall and CPU
+       time.
+     - ``.ci/run``.

@@ -254,12 +254,12 @@ paint_rect metal1 [expr {$x_left + 0.5}] [expr {-$ring_y}] [expr {$x_right - 0.5
 # Output buses over the switch rows, input buses above the array.
 # Bus resistance by hand: Metal4, Metal5 and TopMetal1 in parallel give
 # 1 / (1/0.088 + 1/0.088 + 1/0.018) = 0.0128 Ohm/sq. From the port at the
-# left end to the centre of the parallel block is 157 um, so the input band
-# (6.0 um) has 26 squares, 0.33 Ohm, and the output band (8.66 um) 18
-# squares, 0.23 Ohm: 0.056% and 0.039% of a 600 Ohm full-scale branch.
-# Only the series strings on the right draw current over the whole 314 um
-# (0.67 Ohm on the input band), and they carry 15 of 255 LSB.
-# The 0.6 um Metal2 gate lines have 0.088 * 157 / 0.6 = 23 Ohm to the centre.
+# left end to the centre of the parallel block is 172 um (98 columns at
+# 3.5 um), so the input band (6.0 um) has 29 squares, 0.37 Ohm, and the output
+# band (8.66 um) 20 squares, 0.25 Ohm: 0.061% and 0.042% of a 600 Ohm
+# full-scale branch. Only the series strings on the right draw current over
+# the whole 343 um (0.73 Ohm on the input band), and they carry 15 of 255 LSB.
+# The 0.6 um Metal2 gate lines have 0.088 * 172 / 0.6 = 25 Ohm to the centre.
 proc bus {net y1 y2} {
     global x_left x_right
     paint_rect metal4 $x_left $y1 $x_right $y2

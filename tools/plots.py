@@ -47,7 +47,7 @@ def plot_bin(csv_path, run_folder, name, title, out, source):
     for corner, points in measured_levels(run_folder, name).items():
         xs = sorted(points)
         axis.plot(np.array(xs) / 1e6, [points[x] for x in xs], next(markers, "x"), ls="none",
-                  label=f"schematic, {corner}")
+                  label=f"transistors with the extracted DAC, {corner}")
     axis.set_xlim(0, 125)
     axis.set_ylim(-80, 5)
     axis.set_xlabel("input frequency (MHz)")
