@@ -91,6 +91,7 @@ plots:
 	$(PYTHON) tools/plots.py
 
 signoff: all
+	signoff run signoff/sf_dac.toml
 	signoff run signoff/screenfilter.toml
 
 clean:
@@ -98,9 +99,10 @@ clean:
 
 # Crossed corners, outside CI
 CROSSED_CORNERS := ss_hot,ff_low_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_passive_fast,ff_passive_slow
-CROSSED_BENCHES := dac_ron drivers cmgen cmgen_kick follower dnl kernel
+CROSSED_BENCHES := dac_ron drivers cmgen vcm cmgen_kick follower dnl
 
 .PHONY: crossed
+# Record every result, failures too: a missed row must not stop the sweep
 crossed: all
-	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 4 --out $(BUILD)/crossed/blocks
-	signoff sim corners/crossed.toml stopband image --corner slow_cold --at source_cm=0.28,0.32 -j 4 --out $(BUILD)/crossed/scanner
+	-signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 4 --out $(BUILD)/crossed/blocks
+	-signoff sim corners/crossed.toml stopband image --corner slow_cold --at source_cm=0.28,0.32 -j 4 --out $(BUILD)/crossed/scanner

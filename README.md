@@ -68,11 +68,13 @@ Python packages come from `requirements.txt` into `.venv` on first use.
 | ngspice 45 with XSPICE and `ivlng` | every bench, with the sequencer in co-simulation |
 | Icarus Verilog (`iverilog`, `vvp`) | the sequencer in co-simulation and its tests |
 | Yosys and OpenSTA (`sta`) | the sequencer's power |
+| Magic, KLayout and a Python with the `klayout` module (`$PYTHON_EXE`) | drawing, EXTBlock marking and the layout picture of the DAC core |
 | Python 3 with `venv`, GNU make, `patch` | the tap tool, measurements and tests |
 | the IHP SG13G2 PDK under `$PDK_ROOT` | models and standard cells |
 
-Run the whole scanner at typical. It builds the tap tables, the stimuli and the co-simulation
-model, simulates 10 frames and prints the held samples and the gain:
+Run the whole scanner at typical. It draws and extracts the DAC core, builds the tap tables
+(about a minute of window search), the stimuli and the co-simulation model, simulates 10
+frames and prints the held samples and the gain:
 
     make function
 
@@ -80,8 +82,10 @@ Run the tests:
 
     make test
 
-`make signoff` runs `signoff run signoff/screenfilter.toml`, every bench at every corner, as
-CI does (`bash .ci/run`).
+`make signoff` runs `signoff run` on `signoff/sf_dac.toml` (DRC, LVS and the DNL of the
+drawn core) and on `signoff/screenfilter.toml` (every bench at every corner), as CI does
+(`bash .ci/run`). `make kernel` refits the slot kernel after a change of the circuit, and
+`make crossed` runs the block benches at the crossed corners.
 
 ## Layout of the project
 
@@ -90,9 +94,11 @@ CI does (`bash .ci/run`).
 | `cells/` | one SPICE subcircuit per analog block; `sf_top.spice` connects them |
 | `rtl/` | the sequencer in SystemVerilog |
 | `benches/` | ngspice decks; `include/` holds the whole-scanner harness and the next-stage sampler, `cosim/` the co-simulation wrapper |
-| `tools/` | the tap tool (`taps.py`), frame measurement (`frames.py`) and the noise, DNL and power post-processing |
+| `layout/` | the Magic script of the drawn DAC core and its KLayout steps |
+| `tools/` | the tap tool (`taps.py`), slot-kernel fit (`kernel.py`, `kernel.csv`), finger merge of the extraction (`fingers.py`), frame measurement (`frames.py`) and the noise, DNL and power post-processing |
 | `tests/` | pytest tests; `cases/` holds their inputs |
-| `signoff/` | the sign-off configuration, the locked limits it includes, and `pending` |
+| `signoff/` | the sign-off configurations of the scanner and of the drawn DAC core, the locked limits they include, and `pending` |
+| `corners/` | the crossed corners, run by `make crossed` outside CI |
 | `doc/` | datasheet, design review and design notes |
 
 ## Documents
