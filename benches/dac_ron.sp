@@ -2,10 +2,13 @@
 
 * Every bit is on at once and each branch node is read against its own
 * resistor, so Ron/R comes out per bit. The sweep point sel=0 closes the
-* through switches and sel=1 the cross switches. Both outputs sit at 0.44 V,
-* the bank peak of the function bench at slow_cold rounded up, and both inputs
-* 10 mV above.
-.param vbank=0.44 vstep=0.01
+* through switches and sel=1 the cross switches. Both outputs sit at the check
+* level and both inputs 10 mV above.
+
+* The check level rises with the supply, as the gate feedthrough that lifts the
+* bank does: 0.44, 0.455 and 0.47 V at 1.08, 1.2 and 1.32 V, above the bank
+* peaks that the function bench prints (peak_margin_mv).
+.param vbank={0.44+0.125*(vdd-1.08)} vstep=0.01
 
 * supplies and terminals
 vinp inp 0 {vbank+vstep}

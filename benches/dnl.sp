@@ -1,10 +1,13 @@
 * sf_dac major-carry conductance
 
 * Sweep points 0 to 3 close the through switches at codes 0, 127, 128 and 255,
-* points 4 to 7 the cross switches. Both outputs sit at 0.44 V, the bank peak
-* of the function bench at slow_cold rounded up and the worst case for the
-* switches, with both inputs 10 mV above.
-.param vbank=0.44 vstep=0.01
+* points 4 to 7 the cross switches. Both outputs sit at the check level, the
+* worst case for the switches, with both inputs 10 mV above.
+
+* The check level rises with the supply, as the gate feedthrough that lifts the
+* bank does: 0.44 V at 1.08 V, above the bank peak that the function bench
+* prints (peak_margin_mv).
+.param vbank={0.44+0.125*(vdd-1.08)} vstep=0.01
 
 * terminals
 vinp inp 0 {vbank+vstep}

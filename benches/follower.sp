@@ -7,9 +7,12 @@ VDDA vdda 0 {vdd}
 VDDS vdds 0 {vdd}
 IBIAS vdda ibias 20u
 
-* bank outputs at the function bench's slow_cold bank peak, rounded up, through 50 Ohm
-VOP inp 0 dc 0.44 ac 1
-VON inn 0 dc 0.44
+* bank outputs at the check level through 50 Ohm
+* The check level rises with the supply, as the gate feedthrough that lifts the
+* bank does, and stays above the bank peak that the function bench prints.
+.param vbank={0.44+0.125*(vdd-1.08)}
+VOP inp 0 dc {vbank} ac 1
+VON inn 0 dc {vbank}
 RSP inp outp 50
 RSN inn outn 50
 

@@ -6,8 +6,9 @@ with hot and bcs passives. The crossings that the specification's ranges also al
 run outside CI by ``make crossed``, whose configuration is ``corners/crossed.toml``. It
 runs the short bench of every block once at each crossed corner, and the stop-band and
 image of the whole scanner at slow_cold with the source common mode 20 mV below and above
-0.30 V. Every figure below is from that command on the extracted DAC core with the other
-blocks on their schematics. Results, failures too, are kept here.
+0.30 V. Every figure below is from that command, run on the circuit of commit 36386af, with
+the extracted DAC core and the other blocks on their schematics. Results, failures too, are
+kept here.
 
 .. list-table:: Crossed corners
    :header-rows: 1
@@ -204,3 +205,37 @@ run there. The kernel bench also ran at each crossed corner, but its rows compar
 transistors with the kernel fitted at tt, slow_cold and fast_hot, so its post script
 refuses a corner with no fitted kernel and no kernel figure exists for these corners;
 ``make crossed`` no longer runs it.
+
+Whole scanner at slow_cold, source common mode moved
+----------------------------------------------------
+
+.. list-table:: Stop-band and image at slow_cold (``make crossed``)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - source at 0.28 V
+     - source at 0.32 V
+   * - Stop-band, worst of 25, 60, 110 MHz
+     - at least 30 dB
+     - 45.36 dB
+     - 45.42 dB
+   * - Gain at 5 MHz over 1.5 MHz
+     - at least -3 dB
+     - -1.87 dB
+     - -1.87 dB
+   * - Loss at 7 MHz over 1.5 MHz
+     - at least 3 dB
+     - 3.95 dB
+     - 3.95 dB
+   * - Image rejection, 31.25 MHz bin at 93.75 MHz
+     - at least 30 dB
+     - 42.44 dB
+     - 42.61 dB
+   * - Image rejection, two mismatch seeds
+     - at least 30 dB
+     - 42.55, 42.48 dB
+     - 42.87, 42.79 dB
+
+The whole-scanner runs cost 880 CPU seconds for a stop-band run and 355 to 425 CPU seconds
+for an image run, with eight runs sharing the machine.

@@ -21,18 +21,20 @@ Ports
    * - INP, INN
      - in
      - differential input, common mode VCM +/- 20 mV, full scale 100 mV peak differential,
-       from a 50 Ohm source per side
+       from a 50 Ohm source per side; the function bench steps the source common mode
+       over 0.265 to 0.335 V
    * - FOP, FON
      - out
      - source-follower outputs, about 0.73 to 0.98 V, for a sampler of 0.5 pF per side
        behind a transmission gate
    * - VCM
      - out
-     - 0.30 V common-mode reference (0.293 to 0.314 V over the corners); the input driver
-       takes its common mode from it
+     - 0.30 V common-mode reference (0.290 to 0.310 V over the corners at both temperature
+       ends, 0.291 to 0.314 V under mismatch); the input driver takes its common mode from it
    * - IBIAS
      - in
-     - 20 uA bias current into the pin
+     - 20 uA bias current into the pin; the pin sits up to VDDA - 0.15 V (ss, 1.08 V,
+       -40 C), so the source must work with 0.15 V across it
    * - BSEL[4:0]
      - in
      - bank select, static; tie high for the full 7.75 pF bank that every table assumes
@@ -220,10 +222,12 @@ offset of several LSB, which every frame measurement removes with its untoned fr
 Performance
 -----------
 
-The figures below are from the schematic with estimated wire loads, from ``signoff run
-signoff/screenfilter.toml`` in CI on commit 105ea58 (2026-12-20). Whole-scanner figures come
-from transient runs of the five analog blocks on transistors with the sequencer in
-co-simulation. No figure is from an extracted layout or from the model.
+The figures below are from ``signoff run`` in CI on commit @RUN@ (``bash .ci/run``,
+2026-12-20). Whole-scanner figures come from transient runs with the DAC core extracted
+from its layout (capacitance only) and the drivers, bank, common-mode generator and
+follower on their schematics, with the sequencer in co-simulation. No figure is from the
+model. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors
+wcs), fast_hot (ff, 1.32 V, 85 C, bcs).
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -233,56 +237,67 @@ co-simulation. No figure is from an extracted layout or from the model.
      - tt
      - slow_cold
      - fast_hot
-   * - Gain at 1.5 MHz, worst of input CM at VCM and VCM +/- 20 mV
+   * - Gain at 1.5 MHz, nearest either limit over source common modes of 0.265, 0.30 and
+       0.335 V
      - -3 to +1 dB
-     - -0.07 dB
-     - -0.64 dB
-     - +0.13 dB
-   * - Stop-band, worst of 25, 60 and 110 MHz
+     - @G_TT@
+     - @G_SC@
+     - @G_FH@
+   * - Stop-band, worst of 25, 60 and 110 MHz (extracted core)
      - at least 30 dB
-     - 40.4 dB
-     - 38.0 dB
-     - 40.8 dB
+     - @S_TT@
+     - @S_SC@
+     - @S_FH@
    * - Attenuation at 25, 60, 110 MHz
      -
-     - 40.4, 46.2, 43.4 dB
-     - 38.0, 47.1, 43.8 dB
-     - 40.8, 45.4, 42.6 dB
+     - @A_TT@
+     - @A_SC@
+     - @A_FH@
+   * - The tap tool's prediction of the stop-band at the corner
+     -
+     - @P_TT@
+     - @P_SC@
+     - @P_FH@
    * - Gain at 5 MHz over 1.5 MHz
      - at least -3 dB
-     - -1.85 dB
-     - -1.93 dB
-     - -1.73 dB
+     - @B5_TT@
+     - @B5_SC@
+     - @B5_FH@
    * - Loss at 7 MHz over 1.5 MHz
      - at least 3 dB
-     - 3.89 dB
-     - 4.09 dB
-     - 3.64 dB
-   * - Image rejection, 31.25 MHz bin at 93.75 MHz
+     - @B7_TT@
+     - @B7_SC@
+     - @B7_FH@
+   * - Image rejection, 31.25 MHz bin at 93.75 MHz (extracted core)
      - at least 30 dB
-     - 43.1 dB
-     - 43.3 dB
-     - 41.1 dB
-   * - Major-carry DNL, worst of 40 seeds
+     - @I_TT@
+     - @I_SC@
+     - @I_FH@
+   * - Major-carry DNL, worst of 40 seeds (extracted core)
      - at most 1 LSB
      -
-     - 0.86 LSB
+     - @DNL@
      -
    * - Differential noise at the bank, 85 C (estimate from .noise)
      - at most 65 uV rms
-     - 45.1 uV
-     - 45.7 uV
-     - 45.3 uV
-   * - Power: analog 0.91 mW plus sequencer 2.86 mW
+     - @N_TT@
+     - @N_SC@
+     - @N_FH@
+   * - Power: analog blocks plus sequencer
      - at most 5 mW
-     - 3.77 mW
+     - @PW@
      -
      -
    * - Common-mode loop phase margin, worse of reset open and closed
      - at least 45 deg
-     - 60.5 deg
-     - 61.5 deg
-     - 64.2 deg
+     - @PM_TT@
+     - @PM_SC@
+     - @PM_FH@
+
+The stretch row that can be measured now is met: the stop-band is above 40 dB at every
+corner. The stretch row on the model's image rejection of every bin waits for the model.
+The DNL row is also met in the drawn core's own configuration (``signoff/sf_dac.toml``,
+the same 40 seeds on the DAC alone), where DRC and LVS pass.
 
 .. list-table:: Block figures (the project's own rows)
    :header-rows: 1
@@ -292,90 +307,145 @@ co-simulation. No figure is from an extracted layout or from the model.
      - tt
      - slow_cold
      - fast_hot
+   * - Bank peak, single-ended, in the function bench
+     - below the check level
+     - @PK_TT@
+     - @PK_SC@
+     - @PK_FH@
+   * - Check level of dac_ron, dnl and follower (0.44 V at 1.08 V, +125 mV/V)
+     -
+     - 0.455 V
+     - 0.440 V
+     - 0.470 V
+   * - Unit switch Ron at the check level
+     - at most 3 % of R_u
+     - @RON_TT@
+     - @RON_SC@
+     - @RON_FH@
    * - Ron/R spread across the eight bits
      - at most 0.1 % of R
-     - below 1e-5 %
-     - below 1e-5 %
-     - below 1e-5 %
-   * - Unit switch Ron, bank side at 0.40 V
-     - at most 3 % of R_u
-     - 0.74 %
-     - 2.49 %
-     - 0.49 %
+     - below 2e-6 %
+     - below 2e-6 %
+     - below 2e-6 %
    * - Conductance-weighted on-time spread, 16 lines
      - at most 8 ps
-     - 1.8 ps
-     - 4.7 ps
-     - 2.2 ps
+     - @ON_TT@
+     - @ON_SC@
+     - @ON_FH@
    * - Rise plus fall spread, 16 lines
      - at most 10 ps
-     - 1.5 ps
-     - 6.9 ps
-     - 6.7 ps
-   * - VCM
+     - @ED_TT@
+     - @ED_SC@
+     - @ED_FH@
+   * - VCM at the corner, and the lowest and highest at -40 C and 85 C
      - 0.27 to 0.33 V
-     - 0.303 V
-     - 0.314 V
-     - 0.293 V
+     - @V_TT@
+     - @V_SC@
+     - @V_FH@
+   * - VDDA less IBIAS, room for the bias source
+     - at least 0.1 V
+     - @IB_TT@
+     - @IB_SC@
+     - @IB_FH@
    * - Differential charge left after the 1 ns reset
      - at most 2 %
-     - 0.10 %
-     - 1.52 %
-     - 0.11 %
+     - @R_TT@
+     - @R_SC@
+     - @R_FH@
    * - VCM recovery to 1 mV after the reset kick
      - at most 130 ns
-     - 66.8 ns
-     - 59.3 ns
-     - 74.5 ns
-   * - Follower current-source Vds, OUTP at 0.40 V
+     - @RC_TT@
+     - @RC_SC@
+     - @RC_FH@
+   * - Follower current-source Vds at the check level
      - at least 100 mV
-     - 380 mV
-     - 178 mV
-     - 590 mV
-   * - Frame floor below the smallest tone, stopband bench
-     - at least 10 dB
-     - 82 dB
-     - 62 dB
-     - 87 dB
+     - @F_TT@
+     - @F_SC@
+     - @F_FH@
+   * - Slot kernel: largest single-tap error, RMS error, floor (LSB of code 255)
+     - 1, 1, 0.25
+     - @K_TT@
+     - @K_SC@
+     - @K_FH@
    * - CPU seconds per run: function, stopband, image
-     - 900 s target
-     - 540, 725, 323 s
-     - 536, 736, 309 s
-     - 537, 731, 315 s
+     -
+     - @CPU_TT@
+     - @CPU_SC@
+     - @CPU_FH@
 
-The stretch row for 40 dB of stop-band is missed at slow_cold (38.0 dB), where the 25 MHz
-tone limits it. The tap tool alone predicts 43.9 dB at RC x1.27. The tool does not model the
-series bits' memory, switch charge injection or the follower, and the model will have to
-carry them; which of these sets the difference has not been measured.
+.. list-table:: Mismatch runs (fixed seeds)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Seeds
+     - Worst
+   * - Major-carry DNL at slow_cold (extracted core)
+     - at most 1 LSB
+     - 40
+     - @DNL@
+   * - VCM at each corner
+     - 0.27 to 0.33 V
+     - 20 per corner
+     - @VM@
+   * - Follower differential offset at each corner
+     - at most 5 mV
+     - 20 per corner
+     - @FO@
+   * - Image rejection at slow_cold, source at 0.28 and 0.32 V (``make crossed``, outside
+       CI)
+     - at least 30 dB
+     - 2 per common mode
+     - 42.48 dB
+
+The image bench costs about 7 CPU minutes a run, so its mismatch seeds run outside CI in
+``make crossed``; the record is in ``doc/crossed_corners.rst``.
 
 .. image:: img/lowpass_6mhz.png
 
 .. image:: img/bandpass_31mhz.png
 
 The plots are written by ``make plots`` (``tools/plots.py``) from the tap tool's responses
-and the held samples of the same run.
+and the held samples of the same CI run.
+
+The tap tool's prediction of the stop-band at the corner, from its fitted kernel, lies 3.1
+to 3.5 dB above the transistors. The largest remaining terms, from the tool's own model,
+are the branch-node memory (clearing the branch nodes in every return slot would add about
+2 dB to the prediction) and the switches' turn-off gain (dummy switches would remove it).
+Neither was drawn, because the DAC core was frozen for layout.
 
 Noise is an estimate from .noise: ngspice has no periodic noise analysis, and its devices are
 silent in transient. For every configuration of the frame (each tap's code, the reset and
 the hold state) the bench runs .noise at the bank and an AC analysis of the follower. It
 weights each bank spectrum by the follower's normalised transfer, integrates to 20 GHz,
 takes the hold state's figure as the fast part that is present at the sample instant,
-carries the rest through the taps with their alphas, and adds the two. The same run checks
-that one rppd unit makes the thermal noise of its resistance.
+carries the rest through the taps with their alphas, and adds the kT/C that each tap's
+branch nodes hand to the bank as their switches close (about 12 uV of the total). The same
+run checks that one rppd unit makes the thermal noise of its resistance.
 
 Power is the VDDA power of the analog blocks on transistors, averaged over two whole frames
 of the 6 MHz low-pass table at tt, plus the sequencer's power from OpenSTA on its Yosys
 netlist with the typical Liberty and activities from an RTL simulation of two running
-frames. The sequencer figure has no clock tree or wiring. It is 2.86 mW, above the 2.5 mW
-that the plan gave the sequencer, and the drivers take more than the plan's 0.4 mW because
-the unit switch is 28 um (1.66 mW with every line switching at tt, 0.93 mW with one
-polarity); the total still meets the 5 mW row.
+frames. The sequencer figure has no clock tree or wiring and comes from the first
+sequencer (about 2.86 mW); its repair and a gate-level activity file are not built yet.
 
 Limitations
 -----------
 
-No block is laid out, so every figure is from the schematic with estimated wire loads. The
-specification requires the stop-band, image, DNL and agreement rows on extracted
-transistors; they stand in ``signoff/pending`` until the DAC is drawn and extracted. The
-real-number model, the sequencer's self-checking bench, its OpenROAD flow and the planted
-faults are not built yet.
+Only the DAC core is drawn. The drivers, the bank, the common-mode generator and the
+follower are simulated from their schematics with estimated wire loads. Extraction is capacitance only, so the bus and gate-line
+resistances of the drawn core are hand estimates (see Drawn DAC core) that no bench
+simulates.
+
+At slow_cold the operating point of the whole-scanner benches converges only through
+ngspice's transient fallback; signoff notes it for the function, stopband and image benches.
+The held samples of every frame are taken after at least one full frame, and the frame
+floors stay 42 dB or more below the smallest tone, but the cause has not been found.
+
+At the crossed corner with slow transistors and fast resistors (ss, 1.08 V, -40 C, bcs) the
+unit switch reaches 3.33 % of R_u against its 3 % budget (``doc/crossed_corners.rst``).
+
+The real-number model, its agreement bench, the model's image bench, the sequencer's
+self-checking bench, reset test and OpenROAD flow, the sequencer repairs found in review
+(timing, reset synchroniser, power), and the planted faults in the model and the logic are
+not built yet. Every one stands in ``signoff/pending``.

@@ -42,7 +42,12 @@ Switch overdrive at the bank peak
    because the overdrive is small (2.2 um: 1.86 % at 0.40 V, 3.82 % at 0.45 V). The
    fingers are 2.5 um (2.7 % at 0.44 V), and dac_ron, dnl and follower check at
    0.44 V. The gate load rose by 43 % against the first circuit, so the drivers were
-   retimed.
+   retimed. With the source stepped by +/- 50 mV (VCM's whole window plus 20 mV) the
+   peak then reached 0.445 V, where the switch gave 2.96 %. Once VCM was repaired its
+   measured spread was 0.290 to 0.314 V with mismatch, so the function bench steps the
+   source by +/- 35 mV, and the peak at slow_cold is 0.431 V. The crossed corner with slow
+   transistors and fast resistors still gives 3.33 % at 0.44 V (see the crossed-corner
+   record).
 
 Major-carry DNL on the drawn core
    With 0.7 x 26 um resistor units (sigma(R)/R of 0.45 % from both kit terms) the worst

@@ -92,6 +92,11 @@ def no_extracted_caps(monkeypatch, tmp_path):
     monkeypatch.setattr(frames, "DAC_CAPS", tmp_path / "no_caps.txt")
 
 
+@pytest.fixture(autouse=True)
+def low_supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+
+
 @pytest.fixture
 def nominal_kernel(monkeypatch):
     monkeypatch.setattr(frames, "LOWPASS_TABLE", CASES / "lowpass_nominal_kernel.hex")
@@ -276,6 +281,42 @@ def test_function_prints_the_bank_peak(tmp_path):
     write_waveform(tmp_path, plan, held_values(plan, levels))
     write_bank(tmp_path, *bank_with_bumps(0.6, 0.31, 0.437))
     assert frames.measure("function", tmp_path)["bank_peak_v"] == pytest.approx(0.437)
+
+
+@pytest.mark.parametrize("vdd, level_v", [(1.08, 0.44), (1.2, 0.455), (1.32, 0.47)])
+def test_check_level_follows_the_supply(vdd, level_v):
+    assert frames.check_level(vdd) == pytest.approx(level_v)
+
+
+@pytest.mark.parametrize("vdd, margin_mv", [("1.08", 3.0), ("1.32", 33.0)])
+def test_function_prints_the_peak_margin(tmp_path, monkeypatch, vdd, margin_mv):
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    plan = frames.PLANS["function"]
+    levels = {(1.5e6, cm): 0.9 for cm in function_common_modes()}
+    write_waveform(tmp_path, plan, held_values(plan, levels))
+    write_bank(tmp_path, *bank_with_bumps(0.6, 0.31, 0.437))
+    assert frames.measure("function", tmp_path)["peak_margin_mv"] == pytest.approx(margin_mv)
+
+
+def test_peak_above_the_check_level_prints_a_negative_margin(tmp_path):
+    plan = frames.PLANS["function"]
+    levels = {(1.5e6, cm): 0.9 for cm in function_common_modes()}
+    write_waveform(tmp_path, plan, held_values(plan, levels))
+    write_bank(tmp_path, *bank_with_bumps(0.6, 0.452, 0.31))
+    assert frames.measure("function", tmp_path)["peak_margin_mv"] == pytest.approx(-12.0)
+
+
+@pytest.mark.parametrize("text", [None, "", "high", "12"])
+def test_peak_margin_needs_the_supply(tmp_path, monkeypatch, text):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_VDD")
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", text)
+    plan = frames.PLANS["function"]
+    levels = {(1.5e6, cm): 0.9 for cm in function_common_modes()}
+    write_waveform(tmp_path, plan, held_values(plan, levels))
+    with pytest.raises(frames.MeasureError, match="SIGNOFF_VDD"):
+        frames.measure("function", tmp_path)
 
 
 def test_bank_peak_needs_its_waveform(tmp_path):

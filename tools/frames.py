@@ -113,6 +113,28 @@ def sample_time(index):
 
 # Bank peak
 
+# Level at which dac_ron, dnl and follower check the bank side. It rises with the
+# supply because the gate feedthrough that lifts the bank grows with the gate swing.
+CHECK_LEVEL_V = 0.44
+CHECK_SLOPE = 0.125
+CHECK_SUPPLY_V = 1.08
+
+
+def check_level(vdd):
+    return CHECK_LEVEL_V + CHECK_SLOPE * (vdd - CHECK_SUPPLY_V)
+
+
+def supply_volts():
+    text = os.environ.get("SIGNOFF_VDD", "")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a supply voltage: '{text}'") from None
+    if not math.isfinite(value) or not 0.5 < value < 2.0:
+        raise MeasureError(f"SIGNOFF_VDD is not a supply voltage: '{text}'")
+    return value
+
+
 def read_bank(path):
     """Read wrdata columns: time and v(outp), time and v(outn)."""
     data = rundata.load_columns(path, 4, min_rows=2)
@@ -270,7 +292,9 @@ def measure(name, folder):
         print(f"frames: frame {index:2d}, {tone}, CM {frame.cm_offset_v * 1e3:+.0f} mV: held {value * 1e3:9.4f} mV")
     figures = figures_for(name, plan, samples)
     if name == "function":
-        figures["bank_peak_v"] = bank_peak(*read_bank(Path(folder) / "bank.txt"))
+        peak = bank_peak(*read_bank(Path(folder) / "bank.txt"))
+        figures["bank_peak_v"] = peak
+        figures["peak_margin_mv"] = 1000 * (check_level(supply_volts()) - peak)
     if name == "stopband":
         figures.update(stopband_prediction(figures["atten_db"], os.environ.get("SIGNOFF_CORNER", "")))
     figures["cpu_s"] = analysis_seconds(Path(folder) / "run.log")
