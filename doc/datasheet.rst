@@ -222,7 +222,7 @@ offset of several LSB, which every frame measurement removes with its untoned fr
 Performance
 -----------
 
-The figures below are from ``signoff run`` in CI on commit @RUN@ (``bash .ci/run``,
+The figures below are from ``signoff run`` in CI on commit c513468 (``bash .ci/run``,
 2026-12-20). Whole-scanner figures come from transient runs with the DAC core extracted
 from its layout (capacitance only) and the drivers, bank, common-mode generator and
 follower on their schematics, with the sequencer in co-simulation. No figure is from the
@@ -240,59 +240,59 @@ wcs), fast_hot (ff, 1.32 V, 85 C, bcs).
    * - Gain at 1.5 MHz, nearest either limit over source common modes of 0.265, 0.30 and
        0.335 V
      - -3 to +1 dB
-     - @G_TT@
-     - @G_SC@
-     - @G_FH@
+     - +0.01 dB
+     - -0.23 dB
+     - +0.15 dB
    * - Stop-band, worst of 25, 60 and 110 MHz (extracted core)
      - at least 30 dB
-     - @S_TT@
-     - @S_SC@
-     - @S_FH@
+     - 45.3 dB
+     - 45.4 dB
+     - 45.9 dB
    * - Attenuation at 25, 60, 110 MHz
      -
-     - @A_TT@
-     - @A_SC@
-     - @A_FH@
+     - 46.6, 56.0, 45.3 dB
+     - 48.9, 56.5, 45.4 dB
+     - 46.1, 52.7, 45.9 dB
    * - The tap tool's prediction of the stop-band at the corner
      -
-     - @P_TT@
-     - @P_SC@
-     - @P_FH@
+     - 48.8 dB
+     - 48.5 dB
+     - 49.0 dB
    * - Gain at 5 MHz over 1.5 MHz
      - at least -3 dB
-     - @B5_TT@
-     - @B5_SC@
-     - @B5_FH@
+     - -1.77 dB
+     - -1.86 dB
+     - -1.66 dB
    * - Loss at 7 MHz over 1.5 MHz
      - at least 3 dB
-     - @B7_TT@
-     - @B7_SC@
-     - @B7_FH@
+     - 3.73 dB
+     - 3.95 dB
+     - 3.47 dB
    * - Image rejection, 31.25 MHz bin at 93.75 MHz (extracted core)
      - at least 30 dB
-     - @I_TT@
-     - @I_SC@
-     - @I_FH@
+     - 39.6 dB
+     - 42.6 dB
+     - 37.7 dB
    * - Major-carry DNL, worst of 40 seeds (extracted core)
      - at most 1 LSB
      -
-     - @DNL@
+     - 0.55 LSB
      -
    * - Differential noise at the bank, 85 C (estimate from .noise)
      - at most 65 uV rms
-     - @N_TT@
-     - @N_SC@
-     - @N_FH@
+     - 43.8 uV
+     - 44.4 uV
+     - 43.8 uV
    * - Power: analog blocks plus sequencer
      - at most 5 mW
-     - @PW@
+     - 3.92 mW
      -
      -
    * - Common-mode loop phase margin, worse of reset open and closed
      - at least 45 deg
-     - @PM_TT@
-     - @PM_SC@
-     - @PM_FH@
+     - 83.9 deg
+     - 80.8 deg
+     - 87.2 deg
 
 The stretch row that can be measured now is met: the stop-band is above 40 dB at every
 corner. The stretch row on the model's image rejection of every bin waits for the model.
@@ -309,9 +309,9 @@ the same 40 seeds on the DAC alone), where DRC and LVS pass.
      - fast_hot
    * - Bank peak, single-ended, in the function bench
      - below the check level
-     - @PK_TT@
-     - @PK_SC@
-     - @PK_FH@
+     - 0.444 V
+     - 0.431 V
+     - 0.461 V
    * - Check level of dac_ron, dnl and follower (0.44 V at 1.08 V, +125 mV/V)
      -
      - 0.455 V
@@ -319,9 +319,9 @@ the same 40 seeds on the DAC alone), where DRC and LVS pass.
      - 0.470 V
    * - Unit switch Ron at the check level
      - at most 3 % of R_u
-     - @RON_TT@
-     - @RON_SC@
-     - @RON_FH@
+     - 0.66 %
+     - 2.73 %
+     - 0.40 %
    * - Ron/R spread across the eight bits
      - at most 0.1 % of R
      - below 2e-6 %
@@ -329,49 +329,49 @@ the same 40 seeds on the DAC alone), where DRC and LVS pass.
      - below 2e-6 %
    * - Conductance-weighted on-time spread, 16 lines
      - at most 8 ps
-     - @ON_TT@
-     - @ON_SC@
-     - @ON_FH@
+     - 2.1 ps
+     - 4.4 ps
+     - 2.7 ps
    * - Rise plus fall spread, 16 lines
      - at most 10 ps
-     - @ED_TT@
-     - @ED_SC@
-     - @ED_FH@
+     - 1.5 ps
+     - 4.1 ps
+     - 4.2 ps
    * - VCM at the corner, and the lowest and highest at -40 C and 85 C
      - 0.27 to 0.33 V
-     - @V_TT@
-     - @V_SC@
-     - @V_FH@
+     - 0.302 V (0.300 to 0.303 V)
+     - 0.310 V (0.308 to 0.310 V)
+     - 0.295 V (0.290 to 0.295 V)
    * - VDDA less IBIAS, room for the bias source
      - at least 0.1 V
-     - @IB_TT@
-     - @IB_SC@
-     - @IB_FH@
+     - 0.376 V
+     - 0.150 V
+     - 0.605 V
    * - Differential charge left after the 1 ns reset
      - at most 2 %
-     - @R_TT@
-     - @R_SC@
-     - @R_FH@
+     - 0.10 %
+     - 1.41 %
+     - 0.11 %
    * - VCM recovery to 1 mV after the reset kick
      - at most 130 ns
-     - @RC_TT@
-     - @RC_SC@
-     - @RC_FH@
+     - 56.1 ns
+     - 38.6 ns
+     - 78.8 ns
    * - Follower current-source Vds at the check level
      - at least 100 mV
-     - @F_TT@
-     - @F_SC@
-     - @F_FH@
+     - 327 mV
+     - 140 mV
+     - 523 mV
    * - Slot kernel: largest single-tap error, RMS error, floor (LSB of code 255)
      - 1, 1, 0.25
-     - @K_TT@
-     - @K_SC@
-     - @K_FH@
+     - 0.76, 0.43, 0.01
+     - 0.97, 0.46, 0.16
+     - 0.71, 0.43, 0.01
    * - CPU seconds per run: function, stopband, image
      -
-     - @CPU_TT@
-     - @CPU_SC@
-     - @CPU_FH@
+     - 750, 996, 416
+     - 766, 1003, 441
+     - 741, 987, 424
 
 .. list-table:: Mismatch runs (fixed seeds)
    :header-rows: 1
@@ -383,15 +383,15 @@ the same 40 seeds on the DAC alone), where DRC and LVS pass.
    * - Major-carry DNL at slow_cold (extracted core)
      - at most 1 LSB
      - 40
-     - @DNL@
+     - 0.55 LSB
    * - VCM at each corner
      - 0.27 to 0.33 V
      - 20 per corner
-     - @VM@
+     - 0.291 to 0.314 V
    * - Follower differential offset at each corner
      - at most 5 mV
      - 20 per corner
-     - @FO@
+     - 2.32 mV
    * - Image rejection at slow_cold, source at 0.28 and 0.32 V (``make crossed``, outside
        CI)
      - at least 30 dB
@@ -407,6 +407,14 @@ The image bench costs about 7 CPU minutes a run, so its mismatch seeds run outsi
 
 The plots are written by ``make plots`` (``tools/plots.py``) from the tap tool's responses
 and the held samples of the same CI run.
+
+``make kernel-weights CORNER=tt`` measures the weight of every tap of the 6 MHz table in
+the held sample: 33 frames on the drivers, the extracted DAC, the bank and the common-mode
+generator, each with the input non-zero in one tap slot only. At tt the tool's slot model
+matches every tap within 0.70 LSB of code 255; the product of the single-tap kernels
+without the branch-node memory between taps is off by up to 5.4 LSB
+(``doc/kernel_weights_tt.csv``, written by that command; about 45 CPU minutes). The
+weights were not measured at slow_cold and fast_hot.
 
 The tap tool's prediction of the stop-band at the corner, from its fitted kernel, lies 3.1
 to 3.5 dB above the transistors. The largest remaining terms, from the tool's own model,

@@ -49,6 +49,13 @@ Switch overdrive at the bank peak
    transistors and fast resistors still gives 3.33 % at 0.44 V (see the crossed-corner
    record).
 
+Bank peak against the supply
+   The first check level was one voltage, 0.44 V, taken from the slow_cold peak. At tt and
+   fast_hot the function bench then printed 0.444 V and 0.461 V, because the gate
+   feedthrough that lifts the bank grows with the gate swing. The check level of dac_ron,
+   dnl and follower now follows the supply (0.44 V at 1.08 V, 0.455 V at 1.2 V, 0.47 V at
+   1.32 V), and the row bank_peak_margin holds the printed peak under it at every corner.
+
 Major-carry DNL on the drawn core
    With 0.7 x 26 um resistor units (sigma(R)/R of 0.45 % from both kit terms) the worst
    of 40 seeds moved between 0.68 and 1.03 LSB from one extraction to the next, because

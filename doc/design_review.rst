@@ -188,9 +188,10 @@ OpenROAD flow; they are not built yet and stand in ``signoff/pending``.
        3.47 % of R_u (row: 3 %). Every block bench checked 0.40 V.
      - serious
      - The function bench prints ``bank_peak_v``. Switch fingers widened to 2.5 um and the
-       drivers retimed. dac_ron, dnl and follower check at 0.44 V, above the printed peak.
-     - Bench ``function`` (figure ``bank_peak_v``); rows ``dac_unit_ron``,
-       ``dac_ron_match``, ``dnl``, ``follower_headroom``.
+       drivers retimed. dac_ron, dnl and follower check at a level that follows the supply
+       (0.44 V at 1.08 V, 125 mV more per volt), above the printed peak at every corner.
+     - Bench ``function`` (row ``bank_peak_margin``); rows ``dac_unit_ron``,
+       ``dac_ron_match``, ``dnl``, ``follower_headroom``; ``make crossed``.
    * - C3
      - VCM rose about 0.3 mV/K and left 0.27 to 0.33 V at ss, 85 C (0.351 V) and at ff,
        -40 C (0.257 V); the locked corners never pair them.

@@ -24,36 +24,40 @@ the sequencer sets the filter.
 
 ## Results
 
-All figures are from the schematic (no block is laid out yet), measured by `signoff run
-signoff/screenfilter.toml` in CI on commit 105ea58 (`bash .ci/run`, 2026-12-20). Corners: tt
-(1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs), fast_hot (ff,
-1.32 V, 85 C, bcs).
+The figures below were measured by `signoff run` in CI on commit c513468 (`bash .ci/run`,
+2026-12-20). Whole-scanner rows run with the DAC core extracted from its layout and the
+other analog blocks on their schematics. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
+-40 C, resistors and capacitors wcs), fast_hot (ff, 1.32 V, 85 C, bcs).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| gain at 1.5 MHz, worst of input CM at VCM and VCM +/- 20 mV | -3 to +1 dB | -0.07 dB | -0.64 dB | +0.13 dB | met |
-| stop-band, worst of 25, 60, 110 MHz | at least 30 dB | 40.4 dB | 38.0 dB | 40.8 dB | met on the schematic; extraction pending |
-| 5 MHz gain over 1.5 MHz | at least -3 dB | -1.85 dB | -1.93 dB | -1.73 dB | met |
-| 7 MHz loss over 1.5 MHz | at least 3 dB | 3.89 dB | 4.09 dB | 3.64 dB | met |
-| image rejection, 31.25 MHz bin at 93.75 MHz | at least 30 dB | 43.1 dB | 43.3 dB | 41.1 dB | met on the schematic; extraction pending |
-| major-carry DNL, worst of 40 seeds | at most 1 LSB | | 0.86 LSB | | met on the schematic; extraction pending |
-| differential noise at the bank, 85 C (estimate from .noise) | at most 65 uV rms | 45.1 uV | 45.7 uV | 45.3 uV | met |
-| power, analog blocks plus sequencer | at most 5 mW | 3.77 mW | | | met |
-| common-mode loop phase margin, worse of reset open and closed | at least 45 deg | 60.5 deg | 61.5 deg | 64.2 deg | met |
+| gain at 1.5 MHz, nearest either limit over source common modes 0.265 to 0.335 V | -3 to +1 dB | +0.01 dB | -0.23 dB | +0.15 dB | met |
+| stop-band, worst of 25, 60, 110 MHz (extracted core) | at least 30 dB | 45.3 dB | 45.4 dB | 45.9 dB | met |
+| 5 MHz gain over 1.5 MHz | at least -3 dB | -1.77 dB | -1.86 dB | -1.66 dB | met |
+| 7 MHz loss over 1.5 MHz | at least 3 dB | 3.73 dB | 3.95 dB | 3.47 dB | met |
+| image rejection, 31.25 MHz bin at 93.75 MHz (extracted core) | at least 30 dB | 39.6 dB | 42.6 dB | 37.7 dB | met |
+| major-carry DNL, worst of 40 seeds (extracted core) | at most 1 LSB | | 0.55 LSB | | met |
+| differential noise at the bank, 85 C (estimate from .noise) | at most 65 uV rms | 43.8 uV | 44.4 uV | 43.8 uV | met |
+| power, analog blocks plus sequencer | at most 5 mW | 3.92 mW | | | met |
+| common-mode loop phase margin, worse of reset open and closed | at least 45 deg | 83.9 deg | 80.8 deg | 87.2 deg | met |
 | model against extracted transistors | at most 3 dB | | | | not built (pending) |
 | sequencer bench, reset test, slack, routing | 0 | | | | not built (pending) |
-| stretch: stop-band | at least 40 dB | 40.4 dB | 38.0 dB | 40.8 dB | missed at slow_cold (stretch, gates nothing) |
+| stretch: stop-band (extracted core) | at least 40 dB | 45.3 dB | 45.4 dB | 45.9 dB | met |
 | stretch: image rejection of every bin on the model | at least 40 dB | | | | not built |
 
-The project's own block rows (Ron/R match, unit Ron, driver on-time and edges, VCM, reset
-residual, VCM recovery, follower headroom, frame floors and the rppd noise check) all pass
-at every corner in the same run; `doc/datasheet.rst` lists them.
+The drawn DAC core passes DRC and LVS in its own configuration (`signoff/sf_dac.toml`, last
+line SIGNOFF PASS in the same CI run). The project's own block rows all pass at every corner
+in the same run; `doc/datasheet.rst` lists them, with the slot kernel that the tap tool
+fits to the transistors. The crossed corners (`make crossed`, outside CI) are recorded in
+`doc/crossed_corners.rst`; one block row misses there.
 
 ![6 MHz low-pass bin](doc/img/lowpass_6mhz.png)
 
 The plot compares the tap tool's response of the 6 MHz table at three RC factors with the
-held-sample levels of the stopband bench at each corner (written by `make plots`, from
-`tools/plots.py`, with the same run).
+held-sample levels of the stopband bench at each corner, on the extracted core (written by
+`make plots`, from `tools/plots.py`, with the same run).
+
+![DAC core](doc/img/sf_dac_layout.png)
 
 What is not met, and every part not built yet, is listed in `signoff/pending`, which CI prints.
 
