@@ -389,13 +389,17 @@ def circuit_for(unit_ohm, cap_unit_f, window_ps, turnoff_gain_ppm, relax_scale, 
     )
 
 
+def read_text(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise TableError(f"{path}: cannot read {what} ({error.strerror})") from None
+
+
 def read_kernels(path):
     """Fitted kernel terms per corner, from the generated kernel file."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise TableError(f"{path}: cannot read kernel file ({error.strerror})") from None
+    text = read_text(path, "kernel file")
     rows = [line.split(",") for line in text.splitlines() if line.strip() and not line.startswith("#")]
     if not rows or tuple(rows[0]) != KERNEL_COLUMNS:
         raise TableError(f"{path}: the first row is not the header {','.join(KERNEL_COLUMNS)}")
@@ -453,10 +457,7 @@ def kernel_cases(path, caps_path=None):
 def read_branch_caps(path):
     """Branch capacitance per bit, the mean of the P and N nodes, from `name value_fF` lines."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise TableError(f"{path}: cannot read branch capacitances ({error.strerror})") from None
+    text = read_text(path, "branch capacitances")
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split("#", 1)[0].split()
@@ -487,10 +488,7 @@ def write_table(path, words, header):
 
 def read_table(path):
     """Read exactly 32 nine-bit hexadecimal words."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise TableError(f"{path}: cannot read table ({error.strerror})") from None
+    text = read_text(path, "table")
     words = []
     for number, line in enumerate(text.splitlines(), 1):
         body = line.split("//", 1)[0].strip()
