@@ -263,18 +263,7 @@ def stopband_prediction(measured_db, corner, table_path=None, kernel_path=None):
     return {"predicted_atten_db": predicted, "prediction_gap_db": predicted - measured_db}
 
 
-def analysis_seconds(log_path):
-    """CPU seconds of the transient, from ngspice's rusage report."""
-    path = Path(log_path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: simulator log is missing")
-    for line in path.read_text(errors="replace").splitlines():
-        if line.startswith("Total analysis time (seconds) ="):
-            try:
-                return float(line.split("=", 1)[1])
-            except ValueError:
-                raise MeasureError(f"{path}: unreadable analysis time '{line}'") from None
-    raise MeasureError(f"{path}: no analysis time reported")
+analysis_seconds = rundata.analysis_seconds
 
 
 def measure(name, folder):

@@ -361,19 +361,6 @@ def figures_for(plan, measured, unit_ohm, cap_unit_f, values, fit_error, committ
     return figures
 
 
-def analysis_seconds(folder):
-    path = Path(folder) / "run.log"
-    if not path.is_file():
-        raise KernelError(f"{path}: simulator log is missing")
-    for line in path.read_text(errors="replace").splitlines():
-        if line.startswith("Total analysis time (seconds) ="):
-            try:
-                return float(line.split("=", 1)[1])
-            except ValueError:
-                raise KernelError(f"{path}: unreadable analysis time '{line}'") from None
-    raise KernelError(f"{path}: no analysis time reported")
-
-
 def corner_of_run():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner not in CORNERS:
@@ -402,7 +389,7 @@ def measure(folder, kernel_path=KERNEL_FILE, caps_path=None):
         values = " ".join(f"{value * 1e3:9.4f}" for value in after)
         print(f"kernel: {frame.name:14s} reset {reset * 1e3:8.4f} mV, after taps {values} mV")
     figures = figures_for(*result, committed, base)
-    figures["cpu_s"] = analysis_seconds(folder)
+    figures["cpu_s"] = rundata.analysis_seconds(Path(folder) / "run.log")
     return figures
 
 

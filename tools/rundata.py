@@ -47,3 +47,17 @@ def load_columns(path, width, min_rows=1):
     if not np.all(np.isfinite(data)):
         raise RunDataError(f"{path}: values are not finite")
     return data
+
+
+def analysis_seconds(log_path):
+    """CPU seconds of the transient, from ngspice's rusage report."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise RunDataError(f"{path}: simulator log is missing")
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("Total analysis time (seconds) ="):
+            try:
+                return float(line.split("=", 1)[1])
+            except ValueError:
+                raise RunDataError(f"{path}: unreadable analysis time '{line}'") from None
+    raise RunDataError(f"{path}: no analysis time reported")
