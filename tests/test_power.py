@@ -1,5 +1,6 @@
 """Sequencer power parsing"""
 
+import os
 import sys
 from pathlib import Path
 
@@ -30,53 +31,13 @@ vdda_v = 1.200000e+00
 Total analysis time (seconds) = 345.6
 """
 
-# 1 ps units, a toggles every 1 ns from 0 to 10 ns, bus bit 1 stays high
-VCD = """\
-$date today $end
-$timescale 1ps $end
-$scope module bench $end
-$scope module dut $end
-$var wire 1 ! a $end
-$var reg 2 " bus [1:0] $end
-$var parameter 32 # WIDTH $end
-$upscope $end
-$upscope $end
-$enddefinitions $end
-$comment Show the parameter values. $end
-$dumpall
-b10 #
-$end
-#0
-$dumpvars
-0!
-b10 "
-$end
-#1000
-1!
-#2000
-0!
-#3000
-1!
-#4000
-0!
-#5000
-1!
-b11 "
-#6000
-0!
-#7000
-1!
-b10 "
-#8000
-0!
-#9000
-1!
-#10000
-0!
-$dumpoff
-x!
-bx "
-$end
+ANNOTATION = """\
+Annotated 2812 pin activities.
+vcd          2812
+unannotated     0
+Unannotated pins:
+power: clk activity 1.00000e+09 0.500 clock
+power: shift clock activity 0.00000e+00 0.000 vcd
 """
 
 
@@ -116,54 +77,115 @@ def test_missing_or_garbled_deck_figure_fails(log):
         power.parse_figure(log, "analog_mw")
 
 
-def test_vcd_density_and_duty():
-    print("power: activity of a known dump")
-    activity, window = power.parse_vcd(VCD, "bench.dut")
-    assert window == pytest.approx(10e-9)
-    assert set(activity) == {"a", "bus[1]", "bus[0]"}
-    assert activity["a"] == pytest.approx((1e9, 0.5))
-    assert activity["bus[1]"] == pytest.approx((0.0, 1.0))
-    assert activity["bus[0]"] == pytest.approx((2e8, 0.2))
+def test_annotation_is_counted():
+    print("power: annotation report of a known dump")
+    assert power.parse_annotation(ANNOTATION) == 2812
 
 
 @pytest.mark.parametrize("broken", [
-    VCD.replace("$dumpoff\n", ""),
-    VCD.replace("$timescale 1ps $end\n", ""),
-    VCD.replace("#7000\n", "#7k00\n"),
-    VCD.replace("#7000\n", "#700\n"),
-    VCD.replace("#10000\n0!\n", "#10000\nx!\n"),
-    VCD.replace("1!\nb11", "?!\nb11"),
-    VCD.replace("$scope module dut $end", "$scope module other $end"),
+    ANNOTATION.replace("unannotated     0", "unannotated     3").replace(
+        "Unannotated pins:\n", "Unannotated pins:\n _341_/Y\n _342_/Y\n dut/tap\n"),
+    ANNOTATION.replace("Unannotated pins:\n", "Unannotated pins:\n _341_/Y\n"),
+    ANNOTATION.replace("unannotated     0", "unannotated     1"),
+    ANNOTATION.replace("vcd          2812", "vcd          0"),
+    ANNOTATION.replace("vcd          2812\n", ""),
+    ANNOTATION.replace("unannotated     0\n", ""),
+    ANNOTATION.replace("Unannotated pins:\n", ""),
+    "",
 ])
-def test_broken_vcd_fails(broken):
-    print("power: missing or garbled dump")
+def test_unannotated_or_garbled_dump_fails(broken):
+    print("power: dump that leaves pins unannotated, or an unreadable report")
     with pytest.raises(power.PowerError):
-        power.parse_vcd(broken, "bench.dut")
+        power.parse_annotation(broken)
 
 
-def test_activity_is_given_per_clock():
-    print("power: OpenSTA script states activity per 2 ns clock")
-    activity = {"slot[0]": (5e8, 0.5), "slot[6]": (1e7, 0.25),
-                "rst_n": (0.0, 1.0), "load": (0.0, 0.0), "sdi": (0.0, 0.0), "run": (0.0, 1.0)}
-    script = power.sta_script("typ.lib", "net.v", activity, "power.rpt")
-    assert "annotate {slot[0]} 1.000000 0.500000" in script
-    assert "annotate {slot[6]} 0.020000 0.250000" in script
-    assert "annotate {load}" not in script
-    assert "[get_ports run] -activity 0 -duty 1" in script
-    assert "[get_ports load] -activity 0 -duty 0" in script
+def test_pin_activity_is_read():
+    print("power: clock and shift-clock activity")
+    assert power.parse_activity(ANNOTATION, "clk") == pytest.approx(1e9)
+    assert power.parse_activity(ANNOTATION, "shift clock") == 0.0
 
 
-def test_missing_tool_fails(tmp_path, monkeypatch, capsys):
-    print("power: no yosys on PATH")
-    (tmp_path / "run.log").write_text(DECK_LOG)
-    liberty = tmp_path / "pdk" / power.LIBERTY
-    liberty.parent.mkdir(parents=True)
-    liberty.write_text("library (nokit) { }\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+@pytest.mark.parametrize("broken", [
+    ANNOTATION.replace("0.00000e+00 0.000 vcd", "0.00000e+00 0.000 user"),
+    ANNOTATION.replace("0.00000e+00 0.000 vcd", "0.0.0 0.000 vcd"),
+    ANNOTATION.replace("power: shift clock activity 0.00000e+00 0.000 vcd\n", ""),
+    ANNOTATION + "power: shift clock activity 1.00000e+06 0.500 vcd\n",
+])
+def test_garbled_pin_activity_fails(broken):
+    print("power: shift-clock activity missing, garbled or not from the dump")
+    with pytest.raises(power.PowerError):
+        power.parse_activity(broken, "shift clock")
+
+
+def test_activity_check_passes_a_clean_run():
+    print("power: clock at 2 transitions per period, shift clock stopped")
+    assert power.check_activity(ANNOTATION) == 2812
+
+
+@pytest.mark.parametrize("broken", [
+    ANNOTATION.replace("clk activity 1.00000e+09", "clk activity 5.00000e+08"),
+    ANNOTATION.replace("clk activity 1.00000e+09", "clk activity 2.00000e+09"),
+    ANNOTATION.replace("shift clock activity 0.00000e+00", "shift clock activity 1.00000e+06"),
+])
+def test_activity_check_fails_on_a_wrong_clock(broken):
+    print("power: clock at half or twice its rate, or a shift clock that runs")
+    with pytest.raises(power.PowerError):
+        power.check_activity(broken)
+
+
+def test_sta_script_reads_the_routed_design_and_dump():
+    print("power: OpenSTA script reads netlist, parasitics and dump at typical")
+    script = power.sta_script("typ.lib", "6_final.v", "6_final.spef", "activity.vcd", "power.rpt")
+    lines = script.splitlines()
+    assert lines.index("read_liberty typ.lib") < lines.index("link_design sf_sequencer")
+    assert lines.index("set ::clock_tree_built 1") < lines.index(f"read_sdc {power.SDC}")
+    assert "read_spef 6_final.spef" in lines
+    assert 'puts "flow: unannotated_drivers $unannotated"' in lines
+    assert "read_vcd -scope power_activity/dut activity.vcd" in lines
+    assert "report_activity_annotation -report_unannotated" in lines
+    assert lines.index("read_vcd -scope power_activity/dut activity.vcd") < lines.index(
+        "report_power -digits 6 > power.rpt")
+
+
+def _fake_results(tmp_path):
+    results = tmp_path / "results"
+    results.mkdir()
+    for name in ("6_final.v", "6_final.spef"):
+        (results / name).write_text("x\n")
+    return results
+
+
+def test_missing_routed_netlist_fails(tmp_path):
+    print("power: no routed netlist")
+    results = _fake_results(tmp_path)
+    (results / "6_final.v").unlink()
+    with pytest.raises(power.PowerError, match="make flow"):
+        power.routed_design(results)
+
+
+def test_stale_routed_netlist_fails(tmp_path):
+    print("power: routed netlist older than the RTL")
+    results = _fake_results(tmp_path)
+    os.utime(results / "6_final.spef", (0, 0))
+    with pytest.raises(power.PowerError, match="older"):
+        power.routed_design(results)
+
+
+def test_missing_tool_fails(tmp_path, monkeypatch):
+    print("power: no iverilog on PATH")
+    results = _fake_results(tmp_path)
+    pdk = tmp_path / "pdk"
+    for relative in (power.LIBERTY, *power.CELL_MODELS):
+        (pdk / relative).parent.mkdir(parents=True, exist_ok=True)
+        (pdk / relative).write_text("// nokit\n")
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
-    assert power.main() == 1
-    assert "yosys is not on PATH" in capsys.readouterr().err
+    monkeypatch.setattr(power, "TAP_TABLE", tmp_path / "table.hex")
+    (tmp_path / "table.hex").write_text("000\n")
+    work = tmp_path / "work"
+    work.mkdir()
+    with pytest.raises(power.PowerError, match="iverilog is not on PATH"):
+        power.sequencer_power(work, results)
 
 
 def test_missing_analysis_time_fails(tmp_path, monkeypatch, capsys):

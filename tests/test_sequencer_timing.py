@@ -15,6 +15,7 @@ CASES = ROOT / "tests" / "cases"
 SOURCES = ["rtl/sf_clock_gate.sv", "rtl/sf_sequencer.sv"]
 BENCH = CASES / "sequencer_timing_tb.sv"
 TIMEOUT_S = 900
+WORKERS = min(4, os.cpu_count() or 1)
 
 CHECKS = ["bench", "tap", "rst", "hold", "valid", "th_cr", "th_cr_during_tap",
           "valid_frame_taps", "valid_after_load"]
@@ -24,12 +25,13 @@ PLANTED = {
     "run_sampled_every_edge.patch": "valid_frame_taps",
     "load_ignored_at_accept.patch": "valid_frame_taps",
     "tap0_staged_late.patch": "th_cr",
-    "pointer_restarts_at_tap0.patch": "th_cr",
+    "index_lags_one_tap.patch": "th_cr",
     "run_on_cleared_table.patch": "valid_frame_taps",
     "bus_on_rising_edge.patch": "th_cr_during_tap",
     "hold_falls_late.patch": "hold",
     "load_flag_never_clears.patch": "valid_after_load",
     "reset_one_slot_early.patch": "rst",
+    "counter_skips_synchroniser.patch": "rst",
     "table_not_reset.patch": "unknown_outputs",
 }
 
@@ -71,8 +73,8 @@ def outputs(tmp_path_factory):
     # Run the clean design and every planted bug side by side to save time
     runs = [None] + list(PLANTED)
     folders = [tmp_path_factory.mktemp((name or "clean").replace(".", "_")) for name in runs]
-    print(f"sequencer_timing: {len(runs)} benches on up to {os.cpu_count()} processes")
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    print(f"sequencer_timing: {len(runs)} benches on up to {WORKERS} processes")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         texts = list(pool.map(simulate, folders, runs))
     return dict(zip(runs, texts))
 
@@ -83,7 +85,7 @@ def test_design_meets_the_slot_table(outputs):
     counts = summary(text)
     assert counts["unknown_outputs"] == 0
     assert counts["failures"] == 0, "\n".join(line for line in text.splitlines() if line.startswith("FAIL"))[:6000]
-    assert "136 of them first after a load" in text
+    assert "148 of them first after a load" in text
 
 
 @pytest.mark.parametrize("patch", list(PLANTED))

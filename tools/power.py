@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sequencer power from OpenSTA and the scanner total"""
+"""Sequencer power from the routed netlist and the scanner total"""
 
 import math
 import os
@@ -10,21 +10,21 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import flow  # noqa: E402
 import frames  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = [ROOT / "rtl" / "sf_clock_gate.sv", ROOT / "rtl" / "sf_sequencer.sv"]
 ACTIVITY_BENCH = ROOT / "tools" / "power_activity.sv"
 TAP_TABLE = ROOT / "build" / "taps" / "lowpass_6mhz.hex"
+FLOW_RESULTS = flow.FLOW_WORK / "results" / flow.STAGE
+SDC = flow.SDC
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+CELL_MODELS = ("ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v",
+               "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v")
 TOP = "sf_sequencer"
+SHIFT_GATE = "shift_gate.gate"
 CLOCK_NS = 2.0
-# The largest sequencer load is the bit 7 NAND of sf_drivers, about 8 fF of gate; 10 fF adds its wire.
-OUTPUT_LOAD_PF = 0.010
-# These inputs only move while a table is shifted in, never while the scanner runs.
-STATIC_INPUTS = ("rst_n", "load", "sdi", "run")
-VCD_SCOPE = "power_activity.dut"
-TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+VCD_SCOPE = "power_activity/dut"
 
 
 class PowerError(RuntimeError):
@@ -68,135 +68,56 @@ def parse_figure(text, name):
     return numbers.pop()
 
 
-# Activity from the RTL dump
+# Activity and power checks
 
-def _vcd_header(tokens, scope):
-    seconds_per_unit = None
-    path = []
-    bits_of = {}
-    position = 0
-    while position < len(tokens):
-        token = tokens[position]
-        if not token.startswith("$"):
-            raise PowerError(f"VCD: unexpected '{token}' in the header")
-        try:
-            end = tokens.index("$end", position)
-        except ValueError:
-            raise PowerError(f"VCD: {token} has no $end") from None
-        fields = tokens[position + 1:end]
-        if token == "$enddefinitions":
-            if seconds_per_unit is None:
-                raise PowerError("VCD: no $timescale")
-            return seconds_per_unit, bits_of, end + 1
-        if token == "$timescale":
-            match = re.fullmatch(r"(1|10|100)(s|ms|us|ns|ps|fs)", "".join(fields))
-            if not match:
-                raise PowerError(f"VCD: cannot read the time scale {' '.join(fields)}")
-            seconds_per_unit = int(match.group(1)) * TIME_UNITS[match.group(2)]
-        elif token == "$scope":
-            path.append(fields[1])
-        elif token == "$upscope":
-            path.pop()
-        elif token == "$var" and ".".join(path) == scope and fields[0] != "parameter":
-            width, code, name = int(fields[1]), fields[2], fields[3]
-            if width == 1:
-                bits = [name]
-            else:
-                match = re.fullmatch(r"\[(\d+):(\d+)\]", "".join(fields[4:]))
-                if not match:
-                    raise PowerError(f"VCD: cannot read the range of {name}")
-                msb, lsb = int(match.group(1)), int(match.group(2))
-                step = -1 if msb >= lsb else 1
-                bits = [f"{name}[{index}]" for index in range(msb, lsb + step, step)]
-                if len(bits) != width:
-                    raise PowerError(f"VCD: {name} has {width} bits but the range {msb}:{lsb}")
-            bits_of[code] = bits
-        position = end + 1
-    raise PowerError("VCD: no $enddefinitions")
+def parse_annotation(text):
+    """Pins that the dump annotated; any pin left unannotated fails."""
+    annotated = re.findall(r"^vcd\s+(\d+)\s*$", text, flags=re.MULTILINE)
+    unannotated = re.findall(r"^unannotated\s+(\d+)\s*$", text, flags=re.MULTILINE)
+    if len(annotated) != 1 or len(unannotated) != 1:
+        raise PowerError("report_activity_annotation: expected one 'vcd' and one 'unannotated' line")
+    listed = text.split("Unannotated pins:", 1)[1].split("\n")[1:] if "Unannotated pins:" in text else None
+    if listed is None:
+        raise PowerError("report_activity_annotation: no list of unannotated pins")
+    names = []
+    for line in listed:
+        if not line.startswith(" ") or not line.strip():
+            break
+        names.append(line.strip())
+    if int(unannotated[0]) or names:
+        shown = ", ".join(names[:5]) if names else "none listed"
+        raise PowerError(f"the dump leaves {unannotated[0]} pins unannotated ({shown})")
+    if int(annotated[0]) == 0:
+        raise PowerError("the dump annotated no pin")
+    return int(annotated[0])
 
 
-def parse_vcd(text, scope):
-    """Density in transitions per second and duty of each bit under scope.
+def parse_activity(text, name):
+    """Transitions per second of one pin as printed by the power script."""
+    values = re.findall(rf"^power: {re.escape(name)} activity (\S+) (\S+) (\S+)\s*$", text, flags=re.MULTILINE)
+    if len(values) != 1:
+        raise PowerError(f"sta: expected one activity line for {name}, found {len(values)}")
+    density, duty, origin = values[0]
+    try:
+        density = float(density)
+        float(duty)
+    except ValueError:
+        raise PowerError(f"sta: cannot read the activity of {name}: {' '.join(values[0])}") from None
+    if origin != "vcd" and not (name == "clk" and origin == "clock"):
+        raise PowerError(f"sta: the activity of {name} comes from '{origin}', not from the dump")
+    return density
 
-    The window runs from the first time stamp to $dumpoff. Only changes between 0 and 1 count.
-    """
-    tokens = text.split()
-    seconds_per_unit, bits_of, position = _vcd_header(tokens, scope)
-    if not bits_of:
-        raise PowerError(f"VCD: no signals under scope {scope}")
 
-    values = {}
-    toggles = {}
-    high_time = {}
-    high_since = {}
-    start = now = stop = None
-
-    def change(bit, value):
-        if now is None:
-            raise PowerError(f"VCD: {bit} changes before the first time stamp")
-        old = values.get(bit, "x")
-        if old != value and {old, value} == {"0", "1"}:
-            toggles[bit] = toggles.get(bit, 0) + 1
-        if old == "1" and value != "1":
-            high_time[bit] = high_time.get(bit, 0) + now - high_since.pop(bit)
-        if value == "1" and old != "1":
-            high_since[bit] = now
-        values[bit] = value
-
-    while position < len(tokens) and stop is None:
-        token = tokens[position]
-        position += 1
-        if token.startswith("#"):
-            try:
-                stamp = int(token[1:])
-            except ValueError:
-                raise PowerError(f"VCD: bad time stamp {token}") from None
-            if now is not None and stamp < now:
-                raise PowerError(f"VCD: time runs backwards at {token}")
-            now = stamp
-            start = now if start is None else start
-        elif token == "$dumpoff":
-            stop = now
-        elif token == "$comment":
-            try:
-                position = tokens.index("$end", position) + 1
-            except ValueError:
-                raise PowerError("VCD: a $comment has no $end") from None
-        elif token in ("$dumpvars", "$dumpall", "$dumpon", "$end"):
-            continue
-        elif token[0] in "bB":
-            if position >= len(tokens):
-                raise PowerError(f"VCD: vector change {token} has no signal")
-            vector, code = token[1:].lower(), tokens[position]
-            position += 1
-            if not re.fullmatch(r"[01xz]+", vector):
-                raise PowerError(f"VCD: cannot read the vector value {token}")
-            if code in bits_of:
-                bits = bits_of[code]
-                vector = vector.rjust(len(bits), "x" if vector[0] == "x" else "0")
-                for bit, value in zip(bits, vector[-len(bits):]):
-                    change(bit, value)
-        elif token[0] in "01xzXZ" and len(token) > 1:
-            if token[1:] in bits_of:
-                change(bits_of[token[1:]][0], token[0].lower())
-        elif token[0] in "rR":
-            raise PowerError(f"VCD: real value {token} in a logic dump")
-        else:
-            raise PowerError(f"VCD: cannot read '{token}'")
-
-    if stop is None:
-        raise PowerError("VCD: no $dumpoff, so the dump window is unknown")
-    window = stop - start
-    if window <= 0:
-        raise PowerError("VCD: the dump window is empty")
-    activity = {}
-    for bits in bits_of.values():
-        for bit in bits:
-            if values.get(bit) not in ("0", "1"):
-                raise PowerError(f"VCD: {bit} is unknown at the end of the window")
-            high = high_time.get(bit, 0) + (stop - high_since[bit] if bit in high_since else 0)
-            activity[bit] = (toggles.get(bit, 0) / (window * seconds_per_unit), high / window)
-    return activity, window * seconds_per_unit
+def check_activity(text):
+    """Annotated pin count, once the clock runs at its period and the shift clock is stopped."""
+    pins = parse_annotation(text)
+    clock = parse_activity(text, "clk")
+    if abs(clock * CLOCK_NS * 1e-9 - 2) > 0.01:
+        raise PowerError(f"sta: the clock makes {clock * CLOCK_NS * 1e-9:.3f} transitions per period, not 2")
+    shift = parse_activity(text, "shift clock")
+    if shift != 0:
+        raise PowerError(f"sta: the shift clock toggles ({shift:g}/s) while running")
+    return pins
 
 
 # Tools
@@ -220,106 +141,72 @@ def run(command, folder, log_name):
     return log.read_text(errors="replace")
 
 
-def liberty_path():
+def kit_file(relative):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise PowerError("PDK_ROOT is not set")
-    path = Path(pdk) / LIBERTY
+    path = Path(pdk) / relative
     if not path.is_file():
         raise PowerError(f"{path} is missing")
     return path
 
 
-def synthesise(folder, liberty):
-    netlist = folder / f"{TOP}.v"
-    script = folder / "synth.ys"
-    rtl = " ".join(str(path) for path in RTL)
-    script.write_text(f"""\
-read_liberty -lib {liberty}
-read_slang -D SYNTHESIS --top {TOP} {rtl}
-synth -top {TOP} -flatten
-dfflibmap -liberty {liberty}
-abc -liberty {liberty}
-hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
-opt_clean -purge
-stat -liberty {liberty}
-check -assert
-write_verilog -noattr -noexpr {netlist}
-""")
-    run([require("yosys"), "-q", "-l", "yosys.log", script], folder, "yosys.out")
-    log = (folder / "yosys.log").read_text(errors="replace")
-    gates = re.findall(r"(\d+)\s+\S+\s+sg13g2_lgcp_1", log)
-    if gates != ["1"]:
-        raise PowerError("synthesis: expected exactly one sg13g2_lgcp_1 shift-clock gate")
-    return netlist
+def routed_design(results=FLOW_RESULTS):
+    """The routed netlist with its clock tree and its parasitics, newer than the RTL."""
+    try:
+        netlist = flow.require_file(results / "6_final.v")
+        spef = flow.require_file(results / "6_final.spef")
+        flow.require_fresh([netlist, spef])
+    except flow.FlowError as error:
+        raise PowerError(str(error)) from None
+    return netlist, spef
 
 
-def record_activity(folder):
+def record_activity(folder, netlist):
     if not TAP_TABLE.is_file():
         raise PowerError(f"{TAP_TABLE} is missing; run make all")
     program = folder / "activity.vvp"
     dump = folder / "activity.vcd"
-    run([require("iverilog"), "-g2012", "-o", program, *RTL, ACTIVITY_BENCH], folder, "iverilog.log")
+    models = [kit_file(path) for path in CELL_MODELS]
+    run([require("iverilog"), "-g2012", "-o", program, *models, netlist, ACTIVITY_BENCH], folder, "iverilog.log")
     text = run([require("vvp"), "-n", program, f"+table={TAP_TABLE}", f"+dump={dump}"], folder, "activity.log")
-    if "clocks of running dumped" not in text:
-        raise PowerError(f"the activity bench did not finish its dump, see {folder / 'activity.log'}")
-    activity, window = parse_vcd(dump.read_text(), VCD_SCOPE)
-    moving = [name for name in STATIC_INPUTS if activity.get(name, (None,))[0] != 0]
-    if moving:
-        raise PowerError(f"inputs {moving} move or are missing in the running dump")
-    print(f"power: {len(activity)} bits over {window * 1e9:.0f} ns of running, "
-          f"slot[0] at {activity['slot[0]'][0] * CLOCK_NS * 1e-9:.3f} transitions per clock")
-    return activity
+    if "frames of running dumped" not in text or "ERROR" in text:
+        raise PowerError(f"the activity bench did not finish cleanly, see {folder / 'activity.log'}")
+    return dump
 
 
-def sta_script(liberty, netlist, activity, report):
-    lines = [
-        f"read_liberty {liberty}",
-        f"read_verilog {netlist}",
-        f"link_design {TOP}",
-        f"create_clock -name clk -period {CLOCK_NS} [get_ports clk]",
-        f"set_load {OUTPUT_LOAD_PF} [all_outputs]",
-        "set annotated 0",
-        "proc annotate {name activity duty} {",
-        "    set net [get_nets -quiet $name]",
-        "    if {$net eq \"\"} return",
-        "    set drivers [get_pins -quiet -of_objects $net -filter \"direction == output\"]",
-        "    if {$drivers eq \"\"} return",
-        "    set_power_activity -pins $drivers -activity $activity -duty $duty",
-        "    incr ::annotated",
-        "}",
-    ]
-    for name in STATIC_INPUTS:
-        lines.append(f"set_power_activity -input_ports [get_ports {name}] -activity 0 -duty {activity[name][1]:.0f}")
-
-    # Give transitions per clock, because -density is read per ns, not per second.
-    for name, (density, duty) in sorted(activity.items()):
-        if name in STATIC_INPUTS or name == "clk":
-            continue
-        lines.append(f"annotate {{{name}}} {density * CLOCK_NS * 1e-9:.6f} {duty:.6f}")
-    lines += [
-        "puts \"power: annotated $annotated driver pins from the dump\"",
-        "set gate [get_cells -hierarchical -filter \"ref_name == sg13g2_lgcp_1\"]",
-        "set gclk [get_pins -of_objects $gate -filter \"lib_pin_name == GCLK\"]",
-        "puts \"power: shift clock activity [get_property $gclk activity]\"",
-        f"report_power -digits 6 > {report}",
-    ]
-    return "\n".join(lines) + "\n"
+def sta_script(liberty, netlist, spef, dump, report):
+    return f"""\
+read_liberty {liberty}
+read_verilog {netlist}
+link_design {TOP}
+set ::clock_tree_built 1
+read_sdc {SDC}
+set_propagated_clock [all_clocks]
+read_spef {spef}
+{flow.UNANNOTATED_DRIVERS}
+read_vcd -scope {VCD_SCOPE} {dump}
+report_activity_annotation -report_unannotated
+puts "power: clk activity [get_property [get_ports clk] activity]"
+puts "power: shift clock activity [get_property [get_pins {{{SHIFT_GATE}/GCLK}}] activity]"
+report_power -digits 6 > {report}
+"""
 
 
-def sequencer_power(folder):
-    liberty = liberty_path()
-    netlist = synthesise(folder, liberty)
-    activity = record_activity(folder)
+def sequencer_power(folder, results=FLOW_RESULTS):
+    netlist, spef = routed_design(results)
+    liberty = kit_file(LIBERTY)
+    dump = record_activity(folder, netlist)
     report = folder / "power.rpt"
     script = folder / "power.tcl"
-    script.write_text(sta_script(liberty, netlist, activity, report))
+    script.write_text(sta_script(liberty, netlist, spef, dump, report))
     text = run([require("sta"), "-no_init", "-exit", script], folder, "sta.log")
-    gclk = re.search(r"shift clock activity (\S+)", text)
-    if not gclk:
-        raise PowerError("sta: the shift clock activity was not printed")
-    if float(gclk.group(1)) > 0.05 / (CLOCK_NS * 1e-9):
-        raise PowerError(f"sta: the shift clock still toggles ({gclk.group(1)}/s) while running")
+    try:
+        flow.check_parasitics(text, "sta")
+    except flow.FlowError as error:
+        raise PowerError(str(error)) from None
+    pins = check_activity(text)
+    print(f"power: {pins} pins annotated from the gate-level dump")
     if not report.is_file():
         raise PowerError(f"{report} is missing")
     return parse_power_report(report.read_text())
@@ -344,6 +231,7 @@ def main():
         print(f"power: ERROR, {error}", file=sys.stderr)
         return 1
     print(f"cpu_s = {cpu_s:.1f}")
+    print(f"power: analog {analog_mw:.4f} mW, sequencer {sequencer_mw:.4f} mW")
     print(f"sequencer_mw = {sequencer_mw:.4f}")
     print(f"total_mw = {analog_mw + sequencer_mw:.4f}")
     return 0

@@ -8,6 +8,7 @@ module power_activity;
     localparam int WORD = 9;
     localparam int HALF_PS = 1000;
     localparam int FRAME_CLOCKS = 65;
+    localparam int FRAMES = 2;
 
     logic [8:0] table_words [TAPS];
     logic       clk = 1'b0;
@@ -19,6 +20,7 @@ module power_activity;
     logic [7:0] th, cr;
     string      table_path;
     string      dump_path;
+    int         errors = 0;
 
     sf_sequencer dut (
         .clk(clk), .rst_n(rst_n), .load(load), .sdi(sdi), .run(run),
@@ -28,10 +30,54 @@ module power_activity;
 
     always #(HALF_PS) clk = !clk;
 
-    initial begin
-        int frames;
-        int guard;
+    // Find the reset slot, sampling halfway into each clock's high phase
+    task automatic find_reset_slot();
+        bit found = 1'b0;
+        for (int clock = 0; clock < 2 * FRAME_CLOCKS && !found; clock++) begin
+            @(posedge clk);
+            #(HALF_PS / 2);
+            found = rst === 1'b1;
+        end
+        if (!found) begin
+            $display("activity: ERROR, no reset slot within %0d clocks", 2 * FRAME_CLOCKS);
+            $fatal(1);
+        end
+    endtask
 
+    // Run one frame up to the next reset slot, checking every tap against the table
+    task automatic run_frame(int frame);
+        logic [7:0] expected_th, expected_cr;
+        int seen = 0;
+        for (int clock = 0; clock < FRAME_CLOCKS; clock++) begin
+            @(posedge clk);
+            #(HALF_PS / 2);
+            // Reduce instead of $isunknown, which reports 1 on this concatenation in Icarus 13 with no unknown bit
+            if (^{tap, rst, hold, valid, th, cr} === 1'bx) begin
+                $display("activity: ERROR, an output is unknown in frame %0d clock %0d", frame, clock);
+                errors++;
+            end
+            if (tap === 1'b1 && seen < TAPS) begin
+                expected_th = table_words[seen][8] ? 8'd0 : table_words[seen][7:0];
+                expected_cr = table_words[seen][8] ? table_words[seen][7:0] : 8'd0;
+                if (th !== expected_th || cr !== expected_cr) begin
+                    $display("activity: ERROR, frame %0d tap %0d shows th %h cr %h, the table gives th %h cr %h",
+                             frame, seen, th, cr, expected_th, expected_cr);
+                    errors++;
+                end
+            end
+            if (tap === 1'b1) seen++;
+        end
+        if (rst !== 1'b1 || valid !== 1'b1) begin
+            $display("activity: ERROR, frame %0d does not end in a reset slot with VALID", frame);
+            errors++;
+        end
+        if (seen != TAPS) begin
+            $display("activity: ERROR, frame %0d ran %0d taps", frame, seen);
+            errors++;
+        end
+    endtask
+
+    initial begin
         if (!$value$plusargs("table=%s", table_path)) begin
             $display("activity: ERROR, no +table=FILE");
             $fatal(1);
@@ -46,12 +92,13 @@ module power_activity;
             end
         end
 
-        // Reset
+        // Reset, then let the reset release pass the synchroniser
         #(HALF_PS / 2) rst_n = 1'b0;
         #(HALF_PS) rst_n = 1'b1;
+        repeat (4) @(negedge clk);
 
         // Shift the table in on falling edges, word 0 and its sign bit first
-        @(negedge clk) load = 1'b1;
+        load = 1'b1;
         for (int word = 0; word < TAPS; word++) begin
             for (int bit_index = WORD - 1; bit_index >= 0; bit_index--) begin
                 sdi = table_words[word][bit_index];
@@ -62,31 +109,20 @@ module power_activity;
         sdi = 1'b0;
         run = 1'b1;
 
-        // Skip the frame that accepts run and stop at the next reset slot
-        for (frames = 0; frames < 2; frames++) begin
-            guard = 0;
-            @(posedge clk);
-            while (dut.slot != 7'd64 && guard < 2 * FRAME_CLOCKS) begin
-                @(posedge clk);
-                guard++;
-            end
-            if (guard >= 2 * FRAME_CLOCKS) begin
-                $display("activity: ERROR, the slot counter never reached the reset slot");
-                $fatal(1);
-            end
-        end
+        // Skip the frame that accepts run and the first one that runs
+        find_reset_slot();
+        find_reset_slot();
 
-        // Dump two running frames
+        // Dump whole frames from one reset slot to the next but one
         $dumpfile(dump_path);
         $dumpvars(0, dut);
-        repeat (2 * FRAME_CLOCKS) @(posedge clk);
-        $dumpoff;
-        // Check with a reduction, because $isunknown on this concatenation reports 1 in Icarus 13 with no unknown bit
-        if (dut.frame_active !== 1'b1 || ^{tap, rst, hold, valid, th, cr} === 1'bx) begin
-            $display("activity: ERROR, the sequencer is not running cleanly");
+        for (int frame = 0; frame < FRAMES; frame++) run_frame(frame);
+        $dumpflush;
+        if (errors != 0) begin
+            $display("activity: ERROR, %0d faults while running", errors);
             $fatal(1);
         end
-        $display("activity: %0d clocks of running dumped to %s", 2 * FRAME_CLOCKS, dump_path);
+        $display("activity: %0d frames of running dumped to %s at %0t ps", FRAMES, dump_path, $time);
         $finish;
     end
 

@@ -9,9 +9,11 @@ module sequencer_cosim (
 
     localparam int TAPS = 32;
     localparam int WORD = 9;
-    // The counter must sit in slot 63 at hand-over, so that the first
-    // bench clock edge opens the reset slot of frame 0.
-    localparam int FAST_EDGES = 323;
+    // The sequencer leaves reset on the second edge after rst_n rises, and its
+    // counter must sit in slot 63 at hand-over, so that the first bench clock
+    // edge opens the reset slot of frame 0.
+    localparam int SYNC_EDGES = 2;
+    localparam int FAST_EDGES = SYNC_EDGES + 63 + 4 * 65;
     localparam int FAST_HALF_PS = 1;
 
     logic [8:0] table_words [TAPS];
@@ -56,10 +58,14 @@ module sequencer_cosim (
         // Pulse the reset
         #(FAST_HALF_PS) rst_n = 1'b0;
         #(FAST_HALF_PS) rst_n = 1'b1;
+        edges = 0;
+        repeat (SYNC_EDGES) begin
+            fast_edge();
+            edges++;
+        end
 
         // Shift the table in, word 0 and its sign bit first
         load = 1'b1;
-        edges = 0;
         for (int word = 0; word < TAPS; word++) begin
             for (int bit_index = WORD - 1; bit_index >= 0; bit_index--) begin
                 sdi = table_words[word][bit_index];

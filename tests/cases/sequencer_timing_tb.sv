@@ -33,9 +33,13 @@ module sequencer_timing_tb;
 
     // Reference model of the slot table
     //
-    // The model counts half-slots from the release of rst_n, which the bench
-    // always releases while clk is low, so the first rising edge is half-slot 2.
+    // The sequencer leaves reset on the second rising edge after rst_n rises
+    // (an edge at the very instant of the release is never used). The model
+    // calls that edge half-slot 0, so the next rising edge is half-slot 2.
+    localparam int SYNC_EDGES = 2;
+
     bit           active = 1'b0;
+    int           sync_edges = SYNC_EDGES;
     int           half = 0;
     int           frame = 0;
     logic [BITS-1:0] chain = '0;
@@ -107,6 +111,7 @@ module sequencer_timing_tb;
 
     always @(negedge rst_n) begin
         active = 1'b1;
+        sync_edges = 0;
         half = 1;
         frame = 0;
         chain = '0;
@@ -124,7 +129,10 @@ module sequencer_timing_tb;
         expect_bus = '0;
     end
 
-    always @(posedge clk) if (active && rst_n) begin
+    always @(posedge clk) if (active && rst_n && sync_edges < SYNC_EDGES) begin
+        sync_edges++;
+        if (sync_edges == SYNC_EDGES) half = 0;
+    end else if (active && rst_n) begin
         half = (half + 1) % HALVES;
         if (half % 2 != 0) fail(BENCH, "reference lost the clock phase");
 
@@ -163,7 +171,7 @@ module sequencer_timing_tb;
         end
     end
 
-    always @(negedge clk) if (active && rst_n) begin
+    always @(negedge clk) if (active && rst_n && sync_edges == SYNC_EDGES) begin
         half = (half + 1) % HALVES;
         if (half % 2 != 1) fail(BENCH, "reference lost the clock phase");
 
@@ -289,6 +297,20 @@ module sequencer_timing_tb;
         first_pending = 1'b0;
     endtask
 
+    // Release rst_n offset_ps after a rising or falling clock edge (before it when negative)
+    task automatic pulse_reset_near(input bit rising, input int offset_ps);
+        @(negedge clk);
+        #LAUNCH_PS;
+        rst_n = 1'b0;
+        @(posedge clk);
+        if (rising) @(negedge clk);
+        else        @(posedge clk);
+        #(HALF_PS + offset_ps);
+        rst_n = 1'b1;
+        table_intact = 1'b0;
+        first_pending = 1'b0;
+    endtask
+
     function automatic logic [31:0] scramble(input logic [31:0] state);
         state ^= state << 13;
         state ^= state >> 17;
@@ -332,10 +354,15 @@ module sequencer_timing_tb;
         return ((end_slot - BITS) % SLOTS + SLOTS) % SLOTS;
     endfunction
 
+    // Reset releases near an edge, in ps after it
+    localparam int NEAR_OFFSETS = 6;
+    int near_offset_ps [NEAR_OFFSETS] = '{-50, -20, -5, 5, 20, 50};
+
     // Scenarios
     initial begin
         logic [31:0] state;
         int fall_slot;
+        int frames_before;
 
         // Leave sdi unknown outside a load, so any use of it shows
         sdi = 1'bx;
@@ -409,6 +436,22 @@ module sequencer_timing_tb;
             load_table(300 + position, (position + 20) % SLOTS);
             frames(3);
         end
+
+        scenario = "f: reset released near a clock edge";
+        $display("sequencer_timing: %s", scenario);
+        for (int position = 0; position < 2 * NEAR_OFFSETS; position++) begin
+            to_slot((position * 23 + 5) % SLOTS);
+            pulse_reset_near(position < NEAR_OFFSETS, near_offset_ps[position % NEAR_OFFSETS]);
+            frames(1);
+            load_table(400 + position, (position * 17 + 3) % SLOTS);
+            frames_before = valid_frames;
+            frames(4);
+            if (valid_frames - frames_before < 3)
+                fail(MISSED_FRAME, $sformatf("%0d VALID frames in the 4 frames after a reset released %0d ps from a %s edge",
+                                             valid_frames - frames_before, near_offset_ps[position % NEAR_OFFSETS],
+                                             position < NEAR_OFFSETS ? "rising" : "falling"));
+        end
+        $display("sequencer_timing: resets released near an edge, %0d failures", failures);
 
         if (first_pending)
             fail(MISSED_FRAME, $sformatf("no VALID frame after the load that ended at slot %0d", last_load_end));

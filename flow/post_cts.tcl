@@ -1,0 +1,7 @@
+# Timing repair after the clock tree
+
+# Read the constraints again so that the port budgets follow the built tree
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+repair_timing_helper
+detailed_placement
