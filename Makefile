@@ -5,6 +5,8 @@ PYTHON := $(VENV)/bin/python
 BUILD := build
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 TAP_TABLES := $(BUILD)/taps/lowpass_6mhz.hex $(BUILD)/taps/bandpass_31mhz.hex
+BIN_NUMBERS := 01 02 03 04 05 06 07 08 09 10 11 12 13 14
+TAP_TABLES += $(foreach number,$(BIN_NUMBERS),$(BUILD)/taps/bins/bin_k$(number).hex)
 STIMULI := $(BUILD)/stim/function.txt $(BUILD)/stim/stopband.txt $(BUILD)/stim/image.txt
 COSIM := $(BUILD)/cosim/sequencer.vvp
 RTL := rtl/sf_clock_gate.sv rtl/sf_sequencer.sv
@@ -48,7 +50,7 @@ $(PYTHON): requirements.txt
 	touch $@
 
 $(TAP_TABLES) &: tools/taps.py $(KERNEL) $(EXTRACTED) $(PYTHON)
-	$(PYTHON) tools/taps.py --out $(BUILD)/taps --kernel $(KERNEL) $(if $(wildcard $(DAC_CAPS)),--caps $(DAC_CAPS))
+	$(PYTHON) tools/taps.py --bins --out $(BUILD)/taps --kernel $(KERNEL) $(if $(wildcard $(DAC_CAPS)),--caps $(DAC_CAPS))
 
 $(BUILD)/stim/%.txt: tools/frames.py $(PYTHON)
 	$(PYTHON) tools/frames.py stimulus $* $@
@@ -83,12 +85,30 @@ kernel-weights: all
 test: all
 	$(PYTHON) -m pytest tests
 
+# Scan every bin on the model at tt from the committed parameters (about a minute)
+.PHONY: scan model-params
+scan: $(TAP_TABLES) $(PYTHON)
+	$(PYTHON) tools/scan.py
+
+# Measure the model's parameters at tt on the block benches and commit them for make scan
+model-params: all
+	signoff sim signoff/screenfilter.toml model --corner tt --out $(BUILD)/model/params_tt
+	$(PYTHON) tools/model.py keep --run $(BUILD)/model/params_tt/spec/model/tt --out model/params_tt.txt \
+		--made-by "make model-params"
+
 function: all
 	signoff sim signoff/screenfilter.toml function --corner tt
 	@cat $(BUILD)/signoff/screenfilter.sim.function/spec/function/tt/post.log
 
-plots:
-	$(PYTHON) tools/plots.py
+# Plot the datasheet's curves from the last `make signoff`; name the run they come from
+PLOT_SOURCE ?= the signoff run in build/signoff
+plots: $(PYTHON)
+	$(PYTHON) tools/plots.py --source "$(PLOT_SOURCE)"
+
+# Write the datasheet's performance tables from the same run
+.PHONY: tables
+tables: $(PYTHON)
+	$(PYTHON) tools/tables.py --source "$(PLOT_SOURCE)"
 
 signoff: all
 	signoff run signoff/sf_dac.toml
@@ -106,3 +126,25 @@ CROSSED_BENCHES := dac_ron drivers cmgen vcm cmgen_kick follower dnl
 crossed: all
 	-signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 4 --out $(BUILD)/crossed/blocks
 	-signoff sim corners/crossed.toml stopband image --corner slow_cold --at source_cm=0.28,0.32 -j 4 --out $(BUILD)/crossed/scanner
+
+# Sequencer flow on the kit's stock OpenROAD flow
+FLOW_WORK := $(CURDIR)/$(BUILD)/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/sf_sequencer/base
+FLOW_REPORT := $(FLOW_WORK)/logs/ihp-sg13g2/sf_sequencer/base/6_report.log
+FLOW_SOURCES := $(RTL) $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
+FLOW_THREADS ?= 2
+
+.PHONY: flow
+flow: $(FLOW_REPORT)
+
+all: $(FLOW_REPORT)
+
+# Start from an empty work folder, so that no stage of an older run is kept
+$(FLOW_REPORT): $(FLOW_SOURCES)
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	cd $(FLOW_WORK) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=$(FLOW_THREADS) \
+		$(FLOW_REPORT) $(FLOW_RESULTS)/6_final.sdc >$(FLOW_WORK)/flow.log 2>&1 \
+		|| (tail -40 $(FLOW_WORK)/flow.log; false)
+	@grep -h 'Elapsed time' $(FLOW_WORK)/logs/ihp-sg13g2/sf_sequencer/base/*.log | wc -l | sed 's/^/flow: steps timed: /'

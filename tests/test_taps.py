@@ -303,3 +303,63 @@ def test_kernel_base_must_match_the_branch_capacitances(tmp_path):
     extracted.write_text(nominal.read_text().replace("schematic", "drawn"))
     with pytest.raises(taps.TableError, match="branch base"):
         taps.read_kernels(extracted)
+
+
+# Bins of the scan and the command line for one bin
+
+def test_harmonic_images_fold_about_the_tap_rate():
+    print("taps: harmonic images of known bins")
+    assert taps.harmonic_images(31.25e6) == pytest.approx([93.75e6])
+    assert taps.harmonic_images(7.8125e6) == pytest.approx([23.4375e6, 39.0625e6, 54.6875e6])
+    # 3 x 46.875 MHz lands at 140.625 MHz, which a 250 MHz tap rate folds to 109.375 MHz
+    assert taps.harmonic_images(46.875e6)[0] == pytest.approx(109.375e6)
+    assert taps.harmonic_images(62.5e6) == []
+
+
+def test_harmonic_images_reject_a_bin_outside_the_span():
+    for center in (0.0, -5e6, 130e6):
+        with pytest.raises(taps.TableError):
+            taps.harmonic_images(center)
+
+
+@pytest.mark.parametrize("order", [(20.0, 35.0), (35.0, 20.0)])
+def test_worst_image_takes_the_lowest_rejection(monkeypatch, order):
+    rejections = dict(zip((23.4375e6, 39.0625e6), order))
+    monkeypatch.setattr(taps, "harmonic_images", lambda center: list(rejections))
+    monkeypatch.setattr(taps, "image_rejection_db", lambda words, center, image, factor, circuit: rejections[image])
+    rejection, image = taps.worst_image([1] * taps.TAPS, 7.8125e6)
+    assert rejection == 20.0
+    assert rejections[image] == 20.0
+
+
+def test_worst_image_of_a_bin_with_no_image_is_none():
+    assert taps.worst_image([1] * taps.TAPS, 62.5e6) is None
+
+
+def test_band_scales_from_the_6mhz_bin():
+    assert taps.band_for(6e6) == taps.Band()
+    band = taps.band_for(3e6)
+    assert band.inner_hz == pytest.approx(2e6) and band.outer_hz == pytest.approx(4e6)
+    assert band.stop_hz == pytest.approx((12.5e6, 30e6, 55e6))
+    assert taps.band_for(20e6).stop_hz[-1] == taps.SPAN_HZ
+    for width in (1e6, 25e6):
+        with pytest.raises(taps.TableError):
+            taps.band_for(width)
+
+
+def test_one_bin_from_the_command_line(tmp_path, monkeypatch, capsys):
+    search = taps.choose_lowpass
+
+    def narrow(circuit, cases=None, band=taps.Band()):
+        return search(circuit, betas=[9.0], cutoffs_hz=[5.5e6], design_factors=[1.1], cases=cases, band=band)
+
+    monkeypatch.setattr(taps, "choose_lowpass", narrow)
+    table = tmp_path / "bin.hex"
+    assert taps.main(["--out", str(tmp_path), "--center-mhz", "31.25", "--table", str(table)]) == 0
+    words = taps.read_table(table)
+    codes, signs = taps.decode(words)
+    assert (signs < 0).any() and (signs > 0).any()
+    assert "worst image" in capsys.readouterr().out
+    assert table.with_suffix(".csv").is_file()
+    with pytest.raises(taps.TableError):
+        taps.main(["--out", str(tmp_path), "--center-mhz", "150"])

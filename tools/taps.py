@@ -2,8 +2,10 @@
 """screenfilter tap tables"""
 
 import argparse
+import concurrent.futures
 import dataclasses
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -16,6 +18,9 @@ WORD_MAX = 0x1FF
 RC_FACTORS = (0.80, 1.00, 1.27)
 STOP_FREQS_HZ = (25e6, 60e6, 110e6)
 REF_FREQ_HZ = 1.5e6
+SPAN_HZ = 120e6
+BIN_SPACING_HZ = 7.8125e6
+BINS = range(1, 15)
 GAIN_5MHZ_MIN_DB = -2.5
 LOSS_7MHZ_MIN_DB = 3.3
 
@@ -292,8 +297,36 @@ def tap_weights_of_table(words, circuit=Circuit(), rc_factor=1.0):
     return signs * np.where(codes > 0, gains, 0.0) * later
 
 
-def lowpass_figures(words, rc_factor=1.0, circuit=Circuit()):
-    freqs = (REF_FREQ_HZ, 5e6, 7e6) + STOP_FREQS_HZ
+@dataclasses.dataclass(frozen=True)
+class Band:
+    """Frequencies at which a low-pass bin is judged: the 6 MHz bin by default."""
+
+    bandwidth_hz: float = 6e6
+    ref_hz: float = REF_FREQ_HZ
+    stop_hz: tuple = STOP_FREQS_HZ
+
+    @property
+    def inner_hz(self):
+        return self.bandwidth_hz - 1e6
+
+    @property
+    def outer_hz(self):
+        return self.bandwidth_hz + 1e6
+
+
+def band_for(bandwidth_hz):
+    """A band of another width: the reference and stop points scaled from the 6 MHz bin."""
+    if not 2e6 <= bandwidth_hz <= 20e6:
+        raise TableError(f"a bandwidth of {bandwidth_hz / 1e6:g} MHz is outside 2 to 20 MHz")
+    scale = bandwidth_hz / Band.bandwidth_hz
+    stops = tuple(min(freq * scale, SPAN_HZ) for freq in STOP_FREQS_HZ)
+    return Band(bandwidth_hz, REF_FREQ_HZ * scale, stops)
+
+
+def lowpass_figures(words, rc_factor=1.0, circuit=Circuit(), band=Band()):
+    """Gain, band-edge and stop-band figures; gain_5mhz_db and loss_7mhz_db are taken at the
+    bandwidth less and plus 1 MHz."""
+    freqs = (band.ref_hz, band.inner_hz, band.outer_hz) + tuple(band.stop_hz)
     magnitude = np.abs(response(words, freqs, rc_factor, circuit))
     ref = magnitude[0]
     return {
@@ -309,49 +342,93 @@ def image_rejection_db(words, center_hz, image_hz, rc_factor=1.0, circuit=Circui
     return 20 * math.log10(magnitude[0] / magnitude[1])
 
 
+def harmonic_images(center_hz, tap_period_s=Circuit.tap_period_s, orders=(3, 5, 7), span_hz=SPAN_HZ):
+    """Where a square-wave mixer would put a bin's images: its 3rd, 5th and 7th harmonics,
+    folded about the tap rate, that land inside the IF span and not on the bin itself."""
+    if not 0 < center_hz <= span_hz:
+        raise TableError(f"a bin at {center_hz / 1e6:g} MHz is outside the span")
+    rate = 1.0 / tap_period_s
+    images = []
+    for order in orders:
+        folded = (order * center_hz) % rate
+        folded = min(folded, rate - folded)
+        if folded <= span_hz and all(abs(folded - other) > 1.0 for other in [center_hz] + images):
+            images.append(folded)
+    return images
+
+
+def worst_image(words, center_hz, rc_factor=1.0, circuit=Circuit()):
+    """Lowest image rejection of a bin over its harmonic images, with the image that set it;
+    None when every harmonic folds onto the bin itself."""
+    worst = None
+    for image_hz in harmonic_images(center_hz):
+        rejection = image_rejection_db(words, center_hz, image_hz, rc_factor, circuit)
+        if worst is None or rejection < worst[0]:
+            worst = (rejection, image_hz)
+    return worst
+
+
 # Window search
 
 def rc_cases(circuit=Circuit()):
     return [(circuit, factor) for factor in RC_FACTORS]
 
 
-def worst_figures(words, cases):
+def worst_figures(words, cases, band=Band()):
     """Each low-pass figure at its worst over (circuit, RC factor) cases, with the case that set it."""
     if not cases:
         raise TableError("no case to take a worst from")
     worst = {}
     for circuit, factor in cases:
-        figures = lowpass_figures(words, factor, circuit)
+        figures = lowpass_figures(words, factor, circuit, band)
         for name in ("atten_db", "gain_5mhz_db", "loss_7mhz_db"):
             if name not in worst or figures[name] < worst[name][0]:
                 worst[name] = (figures[name], f"{circuit.label} RC x{factor:.2f}")
     return worst
 
 
-def choose_lowpass(circuit=Circuit(), betas=np.arange(8.0, 14.01, 0.5), cutoffs_hz=np.arange(5.0e6, 6.51e6, 0.1e6),
-                   design_factors=(1.0, 1.05, 1.1, 1.15, 1.2), cases=None):
-    """Largest worst-case stop-band over the cases with the bandwidth inside 5 to 7 MHz.
+def best_for_factor(design_factor, betas, cutoffs_hz, circuit, cases, band):
+    """Best admissible table designed at one RC factor, or None."""
+    design_circuit = dataclasses.replace(circuit, bank_f=circuit.bank_f * design_factor)
+    best = None
+    for beta in betas:
+        for cutoff in cutoffs_hz:
+            try:
+                words = design_table(cutoff, beta, 0.0, design_circuit)
+            except TableError:
+                continue
+            worst = worst_figures(words, cases, band)
+            if worst["gain_5mhz_db"][0] < GAIN_5MHZ_MIN_DB:
+                continue
+            if worst["loss_7mhz_db"][0] < LOSS_7MHZ_MIN_DB:
+                continue
+            if best is None or worst["atten_db"][0] > best.worst_db:
+                best = Choice(worst["atten_db"][0], cutoff, beta, design_factor, words)
+    return best
+
+
+def choose_lowpass(circuit=Circuit(), betas=np.arange(8.0, 14.01, 0.5), cutoffs_hz=None,
+                   design_factors=(1.0, 1.05, 1.1, 1.15, 1.2), cases=None, band=Band(), jobs=None):
+    """Largest worst-case stop-band over the cases with the bandwidth inside its 1 MHz margins.
 
     The table may be designed for an RC above nominal, because the slow corner
-    (RC x1.27) loses more stop-band than the fast one gains.
+    (RC x1.27) loses more stop-band than the fast one gains. Each RC factor is
+    searched in its own process; the first of equal tables in search order wins.
     """
     cases = rc_cases(circuit) if cases is None else cases
+    if cutoffs_hz is None:
+        cutoffs_hz = np.arange(5.0e6, 6.51e6, 0.1e6) * band.bandwidth_hz / Band.bandwidth_hz
+    arguments = [(factor, betas, cutoffs_hz, circuit, cases, band) for factor in design_factors]
+    jobs = min(len(arguments), jobs or os.cpu_count() or 1)
+    if jobs > 1:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+            results = list(pool.map(best_for_factor, *zip(*arguments)))
+    else:
+        results = [best_for_factor(*argument) for argument in arguments]
     best = None
-    for design_factor in design_factors:
-        design_circuit = dataclasses.replace(circuit, bank_f=circuit.bank_f * design_factor)
-        for beta in betas:
-            for cutoff in cutoffs_hz:
-                try:
-                    words = design_table(cutoff, beta, 0.0, design_circuit)
-                except TableError:
-                    continue
-                worst = worst_figures(words, cases)
-                if worst["gain_5mhz_db"][0] < GAIN_5MHZ_MIN_DB:
-                    continue
-                if worst["loss_7mhz_db"][0] < LOSS_7MHZ_MIN_DB:
-                    continue
-                if best is None or worst["atten_db"][0] > best.worst_db:
-                    best = Choice(worst["atten_db"][0], cutoff, beta, design_factor, words)
+    for result in results:
+        if result is not None and (best is None or result.worst_db > best.worst_db):
+            best = result
     if best is None:
         raise TableError("no window meets the bandwidth at every case")
     return best
@@ -522,6 +599,13 @@ def main(argv=None):
     parser.add_argument("--window-ps", type=float, default=Circuit.window_s * 1e12)
     parser.add_argument("--lsb-kohm", type=float, default=Circuit.lsb_ohm / 1e3)
     parser.add_argument("--bank-pf", type=float, default=Circuit.bank_f * 1e12)
+    parser.add_argument("--bins", action="store_true",
+                        help="also write the table of every bin k x 7.8125 MHz, k = 1 to 14, into OUT/bins")
+    parser.add_argument("--center-mhz", type=float,
+                        help="design one bin at this centre frequency instead (0 for a low-pass bin)")
+    parser.add_argument("--bandwidth-mhz", type=float, default=6.0,
+                        help="-3 dB bandwidth of the low-pass prototype (default 6)")
+    parser.add_argument("--table", help="hex file of the one bin (default OUT/bin_<centre>mhz.hex)")
     args = parser.parse_args(argv)
 
     # Pick the branch capacitances and the kernel
@@ -544,6 +628,8 @@ def main(argv=None):
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    if args.center_mhz is not None:
+        return design_one_bin(args, circuit, cases, caps_note, kernel_note, out)
     source = "written by tools/taps.py; do not edit"
     kernel = (f"window {circuit.window_s * 1e12:.0f} ps, bank {circuit.bank_f * 1e12:.2f} pF, "
               f"LSB {circuit.lsb_ohm / 1e3:.1f} kOhm, turn-off gain {circuit.turnoff_gain * 1e6:.1f} ppm per code, "
@@ -571,10 +657,69 @@ def main(argv=None):
                 [source, f"31.25 MHz band-pass bin, {window}", kernel, caps_note, kernel_note])
     write_response(out / "bandpass_31mhz.csv", bandpass, 31.25e6, circuit)
 
-    # Read both back
-    for name in ("lowpass_6mhz.hex", "bandpass_31mhz.hex"):
+    # Design every bin of the scan from the same prototype
+    names = ["lowpass_6mhz.hex", "bandpass_31mhz.hex"]
+    if args.bins:
+        (out / "bins").mkdir(exist_ok=True)
+        for number in BINS:
+            center = number * BIN_SPACING_HZ
+            words = design_table(cutoff, beta, center, design_circuit)
+            name = f"bins/bin_k{number:02d}.hex"
+            write_table(out / name, words, [source, f"{center / 1e6:.4f} MHz band-pass bin, {window}", kernel,
+                                            caps_note, kernel_note])
+            names.append(name)
+            worst = worst_image(words, center, 1.0, circuit)
+            image = "every harmonic folds onto the bin" if worst is None else \
+                f"worst image {worst[0]:.1f} dB at {worst[1] / 1e6:.2f} MHz"
+            print(f"taps: bin k = {number:2d} at {center / 1e6:8.4f} MHz, {image} (tt kernel)")
+
+    # Read every table back
+    for name in names:
         read_table(out / name)
     print(f"taps: tables written to {out}")
+    return 0
+
+
+def design_one_bin(args, circuit, cases, caps_note, kernel_note, out):
+    """One bin at any centre and bandwidth, for a system designer."""
+    center = args.center_mhz * 1e6
+    if center < 0 or center > SPAN_HZ:
+        raise TableError(f"a centre of {args.center_mhz:g} MHz is outside 0 to {SPAN_HZ / 1e6:g} MHz")
+    band = band_for(args.bandwidth_mhz * 1e6)
+
+    # Search the prototype's window for this bandwidth
+    print(f"taps: searching the window of a {args.bandwidth_mhz:g} MHz low-pass prototype")
+    choice = choose_lowpass(circuit, cases=cases, band=band)
+    design_circuit = dataclasses.replace(circuit, bank_f=circuit.bank_f * choice.design_factor)
+    window = (f"cutoff {choice.cutoff_hz / 1e6:.2f} MHz, Kaiser beta {choice.beta:.1f}, "
+              f"designed at RC x{choice.design_factor:.2f}")
+    print(f"taps: {window}")
+
+    # Modulate it to the centre and report each case
+    words = choice.words if center == 0 else design_table(choice.cutoff_hz, choice.beta, center, design_circuit)
+    for case, factor in cases:
+        label = f"{case.label} RC x{factor:.2f}"
+        if center == 0:
+            figures = lowpass_figures(words, factor, case, band)
+            print(f"taps:   {label}: gain {figures['gain_db']:.2f} dB, "
+                  f"{band.inner_hz / 1e6:g} MHz {figures['gain_5mhz_db']:.2f} dB, "
+                  f"{band.outer_hz / 1e6:g} MHz loss {figures['loss_7mhz_db']:.2f} dB, "
+                  f"stop-band {figures['atten_db']:.1f} dB")
+            continue
+        gain = 20 * math.log10(abs(response(words, [center], factor, case)[0]))
+        worst = worst_image(words, center, factor, case)
+        image = "every harmonic folds onto the bin" if worst is None else \
+            f"worst image {worst[0]:.1f} dB at {worst[1] / 1e6:.2f} MHz"
+        print(f"taps:   {label}: gain at the centre {gain:.2f} dB, {image}")
+
+    # Write the table and its response
+    path = Path(args.table) if args.table else out / f"bin_{args.center_mhz:g}mhz.hex"
+    write_table(path, words, ["written by tools/taps.py; do not edit",
+                              f"{args.center_mhz:g} MHz bin, {args.bandwidth_mhz:g} MHz prototype, {window}",
+                              caps_note, kernel_note])
+    read_table(path)
+    write_response(path.with_suffix(".csv"), words, center, circuit)
+    print(f"taps: table written to {path}, response to {path.with_suffix('.csv')}")
     return 0
 
 
