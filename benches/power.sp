@@ -6,16 +6,17 @@
 
 .model sequencer_model d_cosim(simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/cosim/sequencer.vvp" "+table$ROOT/build/taps/lowpass_6mhz.hex"])
+.model clock_source d_source(input_file="$ROOT/build/stim/clock.txt")
 .model stimulus_model filesource(file="$ROOT/build/stim/function.txt" amploffset=[0 0] amplscale=[1 1]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
 
-* rshunt gives the floating bank a 1 TOhm path, without which the operating point
-* fails at 27 C and below.
-.options method=gear reltol=1e-4 rshunt=1e12
+* Tolerances and rshunt as in the frame benches: the supply charge over two frames needs
+* no tighter ones.
+.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 rshunt=1e9
 
 .control
 set num_threads=1
-tran 100p 400n
+tran 500p 400n 0 50p
 
 * average over frames 1 and 2, 134 ns to 394 ns
 * Frame 0 is left out so that the start from the operating point does not count. Frame 2 of this

@@ -43,7 +43,8 @@ Ports
      - 500 MHz clock of the sequencer
    * - rst_n
      - in
-     - asynchronous reset, clears the tap table
+     - reset, asserted asynchronously; it clears the tap table, and the sequencer leaves
+       reset on the second rising clock edge after ``rst_n`` rises
    * - load, sdi
      - in
      - serial table load: one bit per clock while ``load`` is high
@@ -98,6 +99,25 @@ Loading a table
 A table has exactly 32 nine-bit words: bit 8 is the mixer sign, bits 7 to 0 the code. Raise
 ``load`` and shift 288 bits into ``sdi``, word 0 first and each word's sign bit first, one bit
 per rising clock edge. The first frame accepted after ``load`` falls uses the new table.
+
+Sequencer
+---------
+
+The sequencer (``rtl/sf_sequencer.sv``) holds the table in a 288-flop shift register clocked
+through a clock gate only while ``load`` is high. A 7-bit slot counter runs the frame. One
+clock before each tap slot ends, a registered 5-bit tap index picks the next word through a
+32-way multiplexer into the staging register, and TH/CR take it from there on the next
+falling edge. The multiplexer is ordered so that the index bit that toggles every tap
+selects only at its root. The staging register, the index and TH/CR sit behind a second
+clock gate that opens only at the staging edges, and the HOLD, VALID and RST flops behind a
+third that opens four times a frame. A two-flop synchroniser releases every flop on a
+rising edge, and the index is rebuilt from the slot counter at every staging edge, so an
+upset never outlives a frame.
+
+The sequencer goes through the kit's stock OpenROAD flow (``make flow``, settings in
+``flow/``): slow and fast Liberty corners with a 5 % derate, clock-tree leaves of at most 8,
+no timing exception. The ``flow`` bench reads the routed result and times each corner in its
+own session.
 
 Tap tables
 ----------
@@ -174,6 +194,22 @@ The tables differ from the filter published in the dissertation the design rests
 - Codes are 8 bits with the sign on the mixer, chosen by nearest alpha.
 - The table is designed against the corners' kernels and the RC spread, not at nominal RC.
 
+``make`` also writes a table for every bin of the scan, k x 7.8125 MHz for k = 1 to 14
+(``build/taps/bins/bin_k01.hex`` to ``bin_k14.hex``), from the same prototype. To design one
+bin at any centre, and a low-pass prototype of another bandwidth, run the tool on its own::
+
+    .venv/bin/python tools/taps.py --kernel tools/kernel.csv --caps build/layout/sf_dac_caps.txt \
+        --center-mhz 46.875 --bandwidth-mhz 6 --table my_bin.hex
+
+It searches the window for the bandwidth (2 to 20 MHz, judged at the bandwidth less and plus
+1 MHz and at 25, 60 and 110 MHz scaled by the bandwidth over 6 MHz), prints the gain at the
+centre and the worst harmonic image for each kernel case, and writes the table and its
+response (``my_bin.csv``). A centre of 0 gives a low-pass bin.
+
+A bin's harmonic images are its 3rd, 5th and 7th harmonics folded about the 250 MHz tap
+rate, where they land inside the 120 MHz span and not on the bin itself. The 62.5 MHz bin
+has none, because every odd harmonic of a quarter of the tap rate folds back onto it.
+
 Drawn DAC core
 --------------
 
@@ -219,208 +255,96 @@ two sides (OUTP carries 7 fF more than OUTN and INN 10 fF more than INP), and th
 couple unequally to OUTP and OUTN. The held sample of an untoned frame therefore carries an
 offset of several LSB, which every frame measurement removes with its untoned frame.
 
+Real-number model
+-----------------
+
+``model/sf_model.sv`` is a real-number SystemVerilog model of the analog path for chip
+simulation. It takes the sequencer's TAP, RST, HOLD, TH and CR and the differential source
+voltage as a ``real``, and gives the differential sample held by the next stage.
+``model/README.md`` lists its ports and parameter keys.
+
+The model solves the DAC, bank and source as an RC network slot by slot. As a tap opens,
+each conducting branch node shares its charge with the bank. While the tap conducts, the
+bank follows the source through the exact RC exponential over the conduction window of each
+gate line, and the series bits' strings of 16, 8, 4 and 2 units are ladders whose inner
+nodes keep their charge and relax between taps, which is the series bits' memory. As the
+tap closes, the switches' channel charge scales the bank by a gain per code and adds an
+offset per code. The reset leaves its residual, and HOLD holds the bank times the follower
+and sampler gain.
+
+Every parameter is measured at the run's corner by block benches on the extracted DAC and
+the other blocks' schematics (``tools/model.py``): DC resistance of each bit, the rppd body,
+the bank capacitance and the follower's gain from a short operating-point and AC deck, and
+the conduction window, turn-off gain and switch capacitance fitted to 14 short kernel
+frames of the drivers, DAC, bank and common-mode generator, and a further frame that gives
+each of the 16 gate lines a tap of its own. A line whose measured on-time is within 5 % of the
+median is taken at the common window, because carrying the 12 ps spread seen at tt fitted
+the kernel frames worse; a line that is miswired or weak is carried as measured. No
+parameter is fitted to a whole-scanner result. ``model/params_tt.txt`` keeps one set at tt
+(``make model-params``) for the quick scan below.
+
+To see the model at work, scan every bin at tt::
+
+    make scan
+
+It builds the tap tables, runs each bin's centre and harmonic images through the model with
+the sequencer RTL in Icarus, several bins at a time, prints each bin as it finishes and
+writes ``build/scan/bins.png``. On an 8-core machine the scan itself takes about 30 s.
+
+.. image:: img/scan_bins.png
+
+In CI the ``model`` bench gives the model's stop-band at every corner (project row
+``model_stopband``, at least 30 dB), the ``agreement`` bench compares it with its own short
+transistor stop-band (1.5, 25, 60 and 110 MHz) at the same corner, and the ``image_model``
+bench gives the worst harmonic-image rejection over the 14 bins.
+
 Performance
 -----------
 
-The figures below are from ``signoff run`` in CI on commit c513468 (``bash .ci/run``,
-2026-12-20). Whole-scanner figures come from transient runs with the DAC core extracted
-from its layout (capacitance only) and the drivers, bank, common-mode generator and
-follower on their schematics, with the sequencer in co-simulation. No figure is from the
-model. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors
-wcs), fast_hot (ff, 1.32 V, 85 C, bcs).
+The figures below are from ``signoff run`` in CI on commit @COMMIT@ (``bash .ci/run``,
+2026-12-20), written into the tables by ``make tables`` (``tools/tables.py``) from that run.
+Whole-scanner figures come from transient runs with the DAC core extracted from its layout
+(capacitance only) and the drivers, bank, common-mode generator and follower on their
+schematics, with the sequencer in co-simulation. Model figures come from the real-number
+model with its parameters measured at the same corner. Sequencer figures come from its
+routed layout. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and
+capacitors wcs), fast_hot (ff, 1.32 V, 85 C, bcs).
 
-.. list-table:: Specification rows
-   :header-rows: 1
+.. include:: performance.rst
 
-   * - Figure
-     - Limit
-     - tt
-     - slow_cold
-     - fast_hot
-   * - Gain at 1.5 MHz, nearest either limit over source common modes of 0.265, 0.30 and
-       0.335 V
-     - -3 to +1 dB
-     - +0.01 dB
-     - -0.23 dB
-     - +0.15 dB
-   * - Stop-band, worst of 25, 60 and 110 MHz (extracted core)
-     - at least 30 dB
-     - 45.3 dB
-     - 45.4 dB
-     - 45.9 dB
-   * - Attenuation at 25, 60, 110 MHz
-     -
-     - 46.6, 56.0, 45.3 dB
-     - 48.9, 56.5, 45.4 dB
-     - 46.1, 52.7, 45.9 dB
-   * - The tap tool's prediction of the stop-band at the corner
-     -
-     - 48.8 dB
-     - 48.5 dB
-     - 49.0 dB
-   * - Gain at 5 MHz over 1.5 MHz
-     - at least -3 dB
-     - -1.77 dB
-     - -1.86 dB
-     - -1.66 dB
-   * - Loss at 7 MHz over 1.5 MHz
-     - at least 3 dB
-     - 3.73 dB
-     - 3.95 dB
-     - 3.47 dB
-   * - Image rejection, 31.25 MHz bin at 93.75 MHz (extracted core)
-     - at least 30 dB
-     - 39.6 dB
-     - 42.6 dB
-     - 37.7 dB
-   * - Major-carry DNL, worst of 40 seeds (extracted core)
-     - at most 1 LSB
-     -
-     - 0.55 LSB
-     -
-   * - Differential noise at the bank, 85 C (estimate from .noise)
-     - at most 65 uV rms
-     - 43.8 uV
-     - 44.4 uV
-     - 43.8 uV
-   * - Power: analog blocks plus sequencer
-     - at most 5 mW
-     - 3.92 mW
-     -
-     -
-   * - Common-mode loop phase margin, worse of reset open and closed
-     - at least 45 deg
-     - 83.9 deg
-     - 80.8 deg
-     - 87.2 deg
+The stop-band stretch row is met at every corner. The stretch row on the model's image
+rejection of every bin is not: @IMAGE_MODEL@ The DNL row is also met in the drawn core's own
+configuration (``signoff/sf_dac.toml``, the same 40 seeds on the DAC alone), where DRC and
+LVS pass.
 
-The stretch row that can be measured now is met: the stop-band is above 40 dB at every
-corner. The stretch row on the model's image rejection of every bin waits for the model.
-The DNL row is also met in the drawn core's own configuration (``signoff/sf_dac.toml``,
-the same 40 seeds on the DAC alone), where DRC and LVS pass.
-
-.. list-table:: Block figures (the project's own rows)
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - slow_cold
-     - fast_hot
-   * - Bank peak, single-ended, in the function bench
-     - below the check level
-     - 0.444 V
-     - 0.431 V
-     - 0.461 V
-   * - Check level of dac_ron, dnl and follower (0.44 V at 1.08 V, +125 mV/V)
-     -
-     - 0.455 V
-     - 0.440 V
-     - 0.470 V
-   * - Unit switch Ron at the check level
-     - at most 3 % of R_u
-     - 0.66 %
-     - 2.73 %
-     - 0.40 %
-   * - Ron/R spread across the eight bits
-     - at most 0.1 % of R
-     - below 2e-6 %
-     - below 2e-6 %
-     - below 2e-6 %
-   * - Conductance-weighted on-time spread, 16 lines
-     - at most 8 ps
-     - 2.1 ps
-     - 4.4 ps
-     - 2.7 ps
-   * - Rise plus fall spread, 16 lines
-     - at most 10 ps
-     - 1.5 ps
-     - 4.1 ps
-     - 4.2 ps
-   * - VCM at the corner, and the lowest and highest at -40 C and 85 C
-     - 0.27 to 0.33 V
-     - 0.302 V (0.300 to 0.303 V)
-     - 0.310 V (0.308 to 0.310 V)
-     - 0.295 V (0.290 to 0.295 V)
-   * - VDDA less IBIAS, room for the bias source
-     - at least 0.1 V
-     - 0.376 V
-     - 0.150 V
-     - 0.605 V
-   * - Differential charge left after the 1 ns reset
-     - at most 2 %
-     - 0.10 %
-     - 1.41 %
-     - 0.11 %
-   * - VCM recovery to 1 mV after the reset kick
-     - at most 130 ns
-     - 56.1 ns
-     - 38.6 ns
-     - 78.8 ns
-   * - Follower current-source Vds at the check level
-     - at least 100 mV
-     - 327 mV
-     - 140 mV
-     - 523 mV
-   * - Slot kernel: largest single-tap error, RMS error, floor (LSB of code 255)
-     - 1, 1, 0.25
-     - 0.76, 0.43, 0.01
-     - 0.97, 0.46, 0.16
-     - 0.71, 0.43, 0.01
-   * - CPU seconds per run: function, stopband, image
-     -
-     - 750, 996, 416
-     - 766, 1003, 441
-     - 741, 987, 424
-
-.. list-table:: Mismatch runs (fixed seeds)
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - Seeds
-     - Worst
-   * - Major-carry DNL at slow_cold (extracted core)
-     - at most 1 LSB
-     - 40
-     - 0.55 LSB
-   * - VCM at each corner
-     - 0.27 to 0.33 V
-     - 20 per corner
-     - 0.291 to 0.314 V
-   * - Follower differential offset at each corner
-     - at most 5 mV
-     - 20 per corner
-     - 2.32 mV
-   * - Image rejection at slow_cold, source at 0.28 and 0.32 V (``make crossed``, outside
-       CI)
-     - at least 30 dB
-     - 2 per common mode
-     - 42.48 dB
-
-The image bench costs about 7 CPU minutes a run, so its mismatch seeds run outside CI in
+The image bench costs about 4 CPU minutes a run, so its mismatch seeds run outside CI in
 ``make crossed``; the record is in ``doc/crossed_corners.rst``.
 
 .. image:: img/lowpass_6mhz.png
 
-.. image:: img/bandpass_31mhz.png
+The plot shows the tap tool's response of the 6 MHz table with each corner's kernel, the
+model's levels and the transistors' levels at each corner. The stop-band row judges 25, 60
+and 110 MHz; between them the tool puts the response at about -38 dB near 30 MHz and near
+90 MHz.
 
-The plots are written by ``make plots`` (``tools/plots.py``) from the tap tool's responses
-and the held samples of the same CI run.
+.. image:: img/image_bins.png
+
+.. image:: img/dnl_seeds.png
+
+The plots are written by ``make plots`` (``tools/plots.py``) from the same CI run.
 
 ``make kernel-weights CORNER=tt`` measures the weight of every tap of the 6 MHz table in
 the held sample: 33 frames on the drivers, the extracted DAC, the bank and the common-mode
-generator, each with the input non-zero in one tap slot only. At tt the tool's slot model
-matches every tap within 0.70 LSB of code 255; the product of the single-tap kernels
-without the branch-node memory between taps is off by up to 5.4 LSB
-(``doc/kernel_weights_tt.csv``, written by that command; about 45 CPU minutes). The
-weights were not measured at slow_cold and fast_hot.
+generator, each with the input non-zero in one tap slot only (``doc/kernel_weights_tt.csv``,
+about 45 CPU minutes; not run at slow_cold and fast_hot). At tt the tool's slot model
+matches every tap within 0.70 LSB of code 255, and the model with the parameters of
+``model/params_tt.txt`` within 0.44 LSB (0.17 LSB RMS, ``tools/model.py weights``). The
+file served as a check of the model; no parameter is fitted to it.
 
-The tap tool's prediction of the stop-band at the corner, from its fitted kernel, lies 3.1
-to 3.5 dB above the transistors. The largest remaining terms, from the tool's own model,
-are the branch-node memory (clearing the branch nodes in every return slot would add about
-2 dB to the prediction) and the switches' turn-off gain (dummy switches would remove it).
-Neither was drawn, because the DAC core was frozen for layout.
+The tap tool's prediction of the stop-band at the corner, from its fitted kernel, lies
+@PREDICTION@ above the transistors (``stopband.prediction_gap_db``), because its slot kernel carries a branch node per bit
+where the series bits' strings keep charge on every inner node. The model carries those
+nodes and is the figure to use for a prediction.
 
 Noise is an estimate from .noise: ngspice has no periodic noise analysis, and its devices are
 silent in transient. For every configuration of the frame (each tap's code, the reset and
@@ -432,28 +356,25 @@ branch nodes hand to the bank as their switches close (about 12 uV of the total)
 run checks that one rppd unit makes the thermal noise of its resistance.
 
 Power is the VDDA power of the analog blocks on transistors, averaged over two whole frames
-of the 6 MHz low-pass table at tt, plus the sequencer's power from OpenSTA on its Yosys
-netlist with the typical Liberty and activities from an RTL simulation of two running
-frames. The sequencer figure has no clock tree or wiring and comes from the first
-sequencer (about 2.86 mW); its repair and a gate-level activity file are not built yet.
+of the 6 MHz low-pass table at tt, plus the sequencer's power from OpenSTA on its routed
+netlist with the flow's parasitics and the typical Liberty. The activity comes from the
+routed netlist simulated in Icarus with the kit's cell models over a table load and two
+running frames, read with read_vcd; the bench fails if any pin is left unannotated.
 
 Limitations
 -----------
 
-Only the DAC core is drawn. The drivers, the bank, the common-mode generator and the
-follower are simulated from their schematics with estimated wire loads. Extraction is capacitance only, so the bus and gate-line
-resistances of the drawn core are hand estimates (see Drawn DAC core) that no bench
-simulates.
+Only the DAC core and the sequencer are laid out. The drivers, the bank, the common-mode
+generator and the follower are simulated from their schematics with estimated wire loads.
+Extraction is capacitance only, so the bus and gate-line resistances of the drawn core are
+hand estimates (see Drawn DAC core) that no bench simulates. The sequencer's parasitics are
+the flow's single nominal set, used at both timing corners.
 
-At slow_cold the operating point of the whole-scanner benches converges only through
-ngspice's transient fallback; signoff notes it for the function, stopband and image benches.
-The held samples of every frame are taken after at least one full frame, and the frame
-floors stay 42 dB or more below the smallest tone, but the cause has not been found.
+The sequencer's worst slack is small: @SLACK@ (setup at the slow corner).
 
 At the crossed corner with slow transistors and fast resistors (ss, 1.08 V, -40 C, bcs) the
 unit switch reaches 3.33 % of R_u against its 3 % budget (``doc/crossed_corners.rst``).
 
-The real-number model, its agreement bench, the model's image bench, the sequencer's
-self-checking bench, reset test and OpenROAD flow, the sequencer repairs found in review
-(timing, reset synchroniser, power), and the planted faults in the model and the logic are
-not built yet. Every one stands in ``signoff/pending``.
+The model carries one path per tap, so a miswiring that makes a bit switch a line of the
+other path stops its parameter benches with an error rather than being modelled. Gate
+lines whose on-times lie within 5 % of the median are taken at the common window.

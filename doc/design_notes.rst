@@ -225,3 +225,68 @@ Kernel bench tolerances
    equal frames differed by 0.54 LSB of code 255 (row: 0.25 LSB); with 3e-4 they differ
    by 0.16 LSB, and with five codes per set in place of eight the bench takes about
    4 CPU minutes.
+
+Whole-scanner benches
+---------------------
+
+Time step of the tone benches
+   At tt the 110 MHz tone of the stopband bench read 45.3 dB at reltol 1e-3 and 46.9 dB at
+   reltol 1e-4, and with ngspice's XSPICE trtol of 1 raised back to 7 it read 44.1 dB while
+   25 MHz moved by 5 dB. Between its breakpoints the step grew long enough to miss the
+   tone's curvature. With the step capped at 50 ps the bench reads 45.4, 57.5 and 46.9 dB
+   at 25, 60 and 110 MHz at reltol 1e-3, within 0.3 dB of reltol 1e-4 with the same cap,
+   and costs 449 CPU s against 505 s uncapped. The function, stopband and image benches and
+   the agreement bench's own transistor run use the cap.
+
+Operating point at slow_cold
+   The whole-scanner decks reached their operating point at slow_cold only through the
+   transient fallback, after gmin and source stepping failed. The bank and the branch nodes
+   float while every switch is open, held only by rshunt (1 TOhm) and leakage. An undefined
+   level on the sequencer's bridges and a nodeset on the bank did not help; with rshunt at
+   1 GOhm dynamic gmin stepping converges, and the stopband bench at slow_cold then gave
+   48.8, 60.8 and 46.6 dB. The bank loses 2e-5 of its charge over a frame through it.
+
+Digital bench clock
+   The whole-scanner decks made their 500 MHz clock with a pulse source and an ADC bridge
+   into the co-simulated sequencer. The clock drives nothing analog, but each of its edges
+   was an analog breakpoint. A digital source reading the same edges from a file took 13 %
+   less CPU on a 400 ns run and held the same samples within 0.2 uV.
+
+Real-number model
+-----------------
+
+Series-bit memory
+   The tap tool's slot kernel carries one node per bit, and at tt it missed the frame
+   weights of the late small taps (codes 15, 13, 10, 6, 4 and 2) by up to 0.70 LSB of
+   code 255. A response computed from the transistors' weights gives 46.4 dB at 25 MHz,
+   from the tool's 49.4 dB. The model makes each series string a ladder of its units with
+   every inner node, which keeps charge and relaxes between taps; it matches every weight
+   within 0.44 LSB (0.17 LSB RMS).
+
+Drivers' wiring
+   The model first took one conduction window for every gate line and its bit resistances
+   from a deck that drives the DAC's gates directly, so a slip in the drivers' wiring left
+   it unchanged. Its parameter benches now give each gate line a tap of its own through the
+   real drivers, and the model carries a window per line and path. With the NANDs of GT6
+   and GT7 taking each other's TH bit the model's stop-band falls to about 17 dB at every
+   corner.
+
+Model speed
+   With 10 ps steps while a tap conducts and 20 ps otherwise a frame took about 1.8 CPU s in
+   Icarus. Twice those steps moved the 6 MHz bin's stop-band by 0.2 dB and nearly halved the
+   time of the bin scan.
+
+Sequencer
+---------
+
+Routed power and slack
+   The repaired sequencer (synchronised reset, registered 5-bit tap index, rising-edge
+   decode) missed setup at the slow corner by 0.144 ns once routed, and took 4.19 mW at
+   typical with its clock tree, which put the power row at 5.26 mW. The multiplexer's leaf
+   selects toggled every tap, with their buffers, and the TH/CR flops took the staged word at
+   every falling edge. The multiplexer is now ordered so that only its root sees the bit that
+   toggles every tap, the index, staging register and TH/CR run behind a clock gate that
+   opens at the staging edges, and the HOLD, VALID and RST flops behind one that opens four
+   times a frame. The routed sequencer takes 2.22 mW with +0.032 ns of setup slack at slow.
+   Without insertion delay in the clock tree it took 2.50 mW but missed by 0.64 ns, because
+   the 288 tap flops set the mean clock arrival that the port budgets count from.

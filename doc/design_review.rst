@@ -157,9 +157,8 @@ Findings on the first circuit
 
 The first whole circuit (schematic, three corners) was reviewed after it ran: its
 netlists, benches, measurement code, sequencer RTL and waveforms were read and a few short
-runs were made. C1 to C7 and C13 are repaired in the drawn design. C8 to C12 concern the
-sequencer and its power, whose repairs come with the model, the sequencer bench and the
-OpenROAD flow; they are not built yet and stand in ``signoff/pending``.
+runs were made. Every finding is repaired. C8 to C12 concern the sequencer and its power,
+and are covered by the routed flow, the sequencer bench and reset test, and the power bench.
 
 .. list-table::
    :header-rows: 1
@@ -233,32 +232,41 @@ OpenROAD flow; they are not built yet and stand in ``signoff/pending``.
    * - C8
      - Falling-edge registers of the sequencer miss timing at the slow corner (-0.63 ns).
      - serious
-     - Load TH/CR on every falling edge and decode hold and frame_good in rising-edge
-       flops. Not built yet.
-     - Flow bench slack at slow and fast (not built yet, pending).
+     - TH/CR are loaded from the staged word by the falling edge of the staging clock, so
+       the path is flop to flop. HOLD, VALID and RST are decoded in rising-edge flops that
+       falling-edge flops only copy.
+     - Bench ``flow``: worst slack +0.032 ns (setup at slow), routed, 5 % derate (rows
+       ``sequencer_slack``, ``sequencer_routing``); ``tests/test_sequencer_timing.py``.
    * - C9
      - The reset release is not synchronised and the tap pointer is never realigned.
      - serious
-     - A reset synchroniser for every flop and tap 0 re-staged at every reset slot. Not
-       built yet.
-     - Reset test and sequencer bench (not built yet, pending).
+     - A two-flop synchroniser asserts every flop's reset at once and releases it on a
+       rising edge, and a third flop releases the falling-edge flops half a cycle later.
+       The tap index is rebuilt from the slot counter at every staging edge, and a counter
+       upset returns to slot 0.
+     - Bench ``sequencer_tb`` (reset test, row ``sequencer_reset``; bench around the
+       model, row ``sequencer_bench``); ``tests/test_sequencer_timing.py`` with reset
+       released within 50 ps of each clock edge.
    * - C10
      - The staging-enable path misses a full cycle at the slow corner (-0.61 ns).
      - serious
-     - Register the staging enable one clock early. Not built yet.
-     - Flow bench slack (not built yet, pending).
+     - The staging enable is registered one clock early and drives a clock gate on the
+       staging register and the tap index, so no enable sits in the multiplexer path.
+     - Bench ``flow`` (row ``sequencer_slack``).
    * - C11
      - The sequencer takes 2.86 mW at typical, 3.60 mW at fast.
      - serious
-     - A registered 5-bit tap index in place of the one-hot pointer, power from the
-       routed netlist. Not built yet.
-     - Power bench at tt (the present figure still uses the first sequencer).
+     - A registered 5-bit tap index replaces the one-hot pointer, and the 32-way
+       multiplexer is ordered so that the index bit that toggles every tap selects only
+       at its root. The routed sequencer takes 2.22 mW at typical.
+     - Bench ``power`` at tt (row ``power``).
    * - C12
      - The power script parses the VCD by hand and skips unmatched nets.
      - serious
-     - Read a gate-level VCD with OpenSTA's read_vcd and fail on any unannotated driver
-       pin. Not built yet.
-     - Power bench (not built yet, pending).
+     - The routed netlist is simulated in Icarus with the kit's cell models, OpenSTA reads
+       the dump with read_vcd and the routed parasitics, and the bench fails if any pin is
+       unannotated.
+     - Bench ``power``; ``tests/test_power.py``.
    * - C13
      - ``.ci/run`` skipped configurations named ``signoff/dev*``.
      - minor

@@ -895,7 +895,8 @@ def tone_plan(freqs_hz):
     return [frames.Frame(), frames.Frame()] + sum((frames.tone_pair(freq) for freq in freqs_hz), [])
 
 
-AGREEMENT_PLAN = tone_plan((REF_FREQ_HZ,) + STOP_FREQS_HZ)
+# One untoned frame gives the offset; the agreement has no floor row of its own
+AGREEMENT_PLAN = tone_plan((REF_FREQ_HZ,) + STOP_FREQS_HZ)[1:]
 MODEL_PLAN = frames.PLANS["stopband"]
 
 
@@ -936,6 +937,7 @@ def write_stopband_deck(path, header, netlist, stimulus_path, plan, table=LOWPAS
         "",
         f'.model sequencer_model d_cosim(simulation="ivlng" delay=10p',
         f'+ sim_args=["{cosim}" "+table{table}"])',
+        f'.model clock_source d_source(input_file="{ROOT / "build" / "stim" / "clock.txt"}")',
         f'.model stimulus_model filesource(file="{stimulus_path}" amploffset=[0 0] amplscale=[1 1]',
         "+ timeoffset=0 timescale=1 timerelative=false amplstep=false)",
         "",

@@ -49,8 +49,8 @@ def describe(result):
 
 
 def plot(results, circuit, tables, out, source):
-    figure, axis = plt.subplots(figsize=(6.4, 3.8), dpi=100)
-    freqs = np.arange(0.25e6, 125.01e6, 0.25e6)
+    figure, axis = plt.subplots(figsize=(6.4, 3.8), dpi=90)
+    freqs = np.arange(0.5e6, 125.01e6, 0.5e6)
     colours = plt.cm.viridis(np.linspace(0, 0.9, len(results)))
     for colour, result in zip(colours, results):
         words = taps.read_table(Path(tables) / f"bin_k{result['number']:02d}.hex")

@@ -19,7 +19,8 @@ class TableError(Exception):
 # Reading a run
 
 def bench_figures(spec, bench, corner):
-    """Every `name = number` line that a bench printed at a corner, last value winning."""
+    """Every `name = number` line that a bench printed at a corner (its folder name, with any
+    suffix such as _temp_85), last value winning."""
     folder = Path(spec) / bench / corner
     logs = [folder / name for name in LOGS if (folder / name).is_file()]
     if not logs:
@@ -70,8 +71,8 @@ class Run:
 
 # Table contents: a label, the limit, and per corner the figures and their format
 
-def each(bench, names, form, corners=CORNERS):
-    return {"bench": bench, "names": names, "form": form, "corners": corners}
+def each(bench, names, form, corners=CORNERS, suffix=""):
+    return {"bench": bench, "names": names, "form": form, "corners": corners, "suffix": suffix}
 
 
 SPECIFICATION = [
@@ -87,7 +88,7 @@ SPECIFICATION = [
      each("image", ["rejection_db"], "{:.1f} dB")),
     ("Major-carry DNL, worst of 40 seeds (extracted core)", "at most 1 LSB", "dnl"),
     ("Differential noise at the bank, 85 C (estimate from .noise)", "at most 65 uV rms",
-     each("noise", ["diff_uv"], "{:.1f} uV")),
+     each("noise", ["diff_uv"], "{:.1f} uV", suffix="_temp_85")),
     ("Power: analog blocks on transistors plus the routed sequencer", "at most 5 mW",
      each("power", ["total_mw"], "{:.2f} mW", ("tt",))),
     ("Model against extracted transistors, stop-band", "at most 3 dB",
@@ -161,7 +162,7 @@ def cell(run, content, corner):
         return ", ".join(f"{run.figure(bench, 'cpu_s', corner):.0f}" for bench in ("function", "stopband", "image"))
     if corner not in content["corners"]:
         return ""
-    values = [run.figure(content["bench"], name, corner) for name in content["names"]]
+    values = [run.figure(content["bench"], name, corner + content["suffix"]) for name in content["names"]]
     return content["form"].format(*values)
 
 

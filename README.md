@@ -70,17 +70,18 @@ Python packages come from `requirements.txt` into `.venv` on first use.
 |---|---|
 | `signoff` | the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands in `signoff/pending`. |
 | ngspice 45 with XSPICE and `ivlng` | every bench, with the sequencer in co-simulation |
-| Icarus Verilog (`iverilog`, `vvp`) | the sequencer in co-simulation and its tests |
-| Yosys and OpenSTA (`sta`) | the sequencer's power |
+| Icarus Verilog (`iverilog`, `vvp`) | the sequencer, its benches and the real-number model |
+| OpenROAD-flow-scripts (`$FLOW_HOME`), OpenROAD, Yosys and OpenSTA (`sta`) | the sequencer's routed flow, its timing and its power |
 | Magic, KLayout and a Python with the `klayout` module (`$PYTHON_EXE`) | drawing, EXTBlock marking and the layout picture of the DAC core |
-| Python 3 with `venv`, GNU make, `patch` | the tap tool, measurements and tests |
+| Python 3 with `venv`, GNU make, `patch` | the tap tool, the model's benches, measurements and tests |
 | the IHP SG13G2 PDK under `$PDK_ROOT` | models and standard cells |
 
-Run the whole scanner at typical. It draws and extracts the DAC core, builds the tap tables
-(about a minute of window search), the stimuli and the co-simulation model, simulates 10
-frames and prints the held samples and the gain:
+Scan every bin of the IF on the real-number model at tt. It draws and extracts the DAC core,
+builds the tap tables, and runs each bin's centre and harmonic images through the model
+with the sequencer RTL, printing each bin as it finishes and writing the response plot
+`build/scan/bins.png` (about a minute on an 8-core machine):
 
-    make function
+    make scan
 
 Run the tests:
 
@@ -88,8 +89,14 @@ Run the tests:
 
 `make signoff` runs `signoff run` on `signoff/sf_dac.toml` (DRC, LVS and the DNL of the
 drawn core) and on `signoff/screenfilter.toml` (every bench at every corner), as CI does
-(`bash .ci/run`). `make kernel` refits the slot kernel after a change of the circuit, and
-`make crossed` runs the block benches at the crossed corners.
+(`bash .ci/run`). `make function` runs the whole scanner on transistors at tt and prints its
+held samples. `make flow` runs the sequencer through the stock OpenROAD flow, `make kernel`
+refits the slot kernel after a change of the circuit, `make model-params` refreshes the
+model parameters that `make scan` uses, and `make crossed` runs the block benches at the
+crossed corners. `make plots` and `make tables` write the datasheet's plots and tables from
+the last `make signoff`.
+
+To design a table for any bin, see the datasheet's section on tap tables.
 
 ## Layout of the project
 
@@ -97,9 +104,11 @@ drawn core) and on `signoff/screenfilter.toml` (every bench at every corner), as
 |---|---|
 | `cells/` | one SPICE subcircuit per analog block; `sf_top.spice` connects them |
 | `rtl/` | the sequencer in SystemVerilog |
-| `benches/` | ngspice decks; `include/` holds the whole-scanner harness and the next-stage sampler, `cosim/` the co-simulation wrapper |
+| `model/` | the real-number model of the analog path, its frame bench and its parameters at tt |
+| `flow/` | the sequencer's settings for the stock OpenROAD flow |
+| `benches/` | ngspice decks; `include/` holds the whole-scanner harness and the next-stage sampler, `cosim/` the co-simulation wrapper, `sequencer/` the sequencer's reset test and its bench around the model |
 | `layout/` | the Magic script of the drawn DAC core and its KLayout steps |
-| `tools/` | the tap tool (`taps.py`), slot-kernel fit (`kernel.py`, `kernel.csv`), finger merge of the extraction (`fingers.py`), frame measurement (`frames.py`) and the noise, DNL and power post-processing |
+| `tools/` | the tap tool (`taps.py`), slot-kernel fit (`kernel.py`, `kernel.csv`), the model's parameter benches and runs (`model.py`) and bin scan (`scan.py`), finger merge of the extraction (`fingers.py`), frame measurement (`frames.py`), the sequencer's bench, flow and power scripts, the noise and DNL post-processing, and the datasheet's plots and tables |
 | `tests/` | pytest tests; `cases/` holds their inputs |
 | `signoff/` | the sign-off configurations of the scanner and of the drawn DAC core, the locked limits they include, and `pending` |
 | `corners/` | the crossed corners, run by `make crossed` outside CI |
