@@ -506,8 +506,8 @@ def test_simulator_problems_are_caught():
     assert "Transient op" in model.simulation_problem(0, "Note: Transient op started\n")
     assert "no such vector" in model.simulation_problem(0, "Error: no such vector\n")
     assert "Timestep" in model.simulation_problem(0, "doAnalyses: Timestep too small\n")
-    with pytest.raises(model.ModelError, match="analysis time"):
-        model.analysis_seconds("Note: done\n", "deck")
+    with pytest.raises(model.rundata.RunDataError, match="analysis time"):
+        model.rundata.seconds_in("Note: done\n", "deck")
 
 
 def test_tone_list_must_be_frequencies():

@@ -177,9 +177,9 @@ def test_alpha_out_of_range_fails():
 def test_corner_variables_are_required(monkeypatch, name):
     monkeypatch.delenv(name, raising=False)
     with pytest.raises(noise.NoiseError, match=name):
-        noise.corner_value(name)
+        noise.rundata.corner_value(name)
     monkeypatch.setenv(name, "warm")
     with pytest.raises(noise.NoiseError, match="number"):
-        noise.corner_value(name)
+        noise.rundata.corner_value(name)
     monkeypatch.setenv(name, "85")
-    assert noise.corner_value(name) == 85.0
+    assert noise.rundata.corner_value(name) == 85.0

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import sequencer_tb  # noqa: E402
 import taps  # noqa: E402
 
-SOURCES = list(sequencer_tb.RTL) + [sequencer_tb.MODEL, sequencer_tb.RESET_BENCH, sequencer_tb.MODEL_BENCH]
+SOURCES = list(sequencer_tb.MODEL_SOURCES) + [sequencer_tb.RESET_BENCH]
 POSITIONS = 6
 
 
@@ -101,7 +101,7 @@ def test_missing_response_file_fails(tmp_path):
     folder = tmp_path / "run"
     folder.mkdir()
     with pytest.raises(sequencer_tb.BenchError):
-        sequencer_tb.simulate(folder, "model", sequencer_tb.RTL + (sequencer_tb.MODEL, sequencer_tb.MODEL_BENCH),
+        sequencer_tb.simulate(folder, "model", sequencer_tb.MODEL_SOURCES,
                               ["+model_params=none", f"+lowpass={ROOT / sequencer_tb.TABLES[0]}"], tree)
 
 

@@ -13,6 +13,7 @@ from planted import patched_copy
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SOURCES = ["rtl/sf_clock_gate.sv", "rtl/sf_sequencer.sv"]
+REFERENCE = ROOT / "benches" / "sequencer" / "sequencer_reference.sv"
 BENCH = CASES / "sequencer_timing_tb.sv"
 TIMEOUT_S = 900
 WORKERS = min(4, os.cpu_count() or 1)
@@ -60,8 +61,8 @@ def summary(text):
 def simulate(folder, patch=None):
     tree = patched_copy(folder, SOURCES, patch)
     program = folder / "timing.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(tree / s) for s in SOURCES] + [str(BENCH)],
-                   check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(tree / s) for s in SOURCES]
+                   + [str(REFERENCE), str(BENCH)], check=True)
     result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, check=True,
                             timeout=TIMEOUT_S)
     (folder / "bench.log").write_text(result.stdout)

@@ -722,7 +722,7 @@ def measure_parameters(folder, header, netlist, caps_path=DAC_CAPS):
 
     # Measure the blocks
     blocks_deck = folder / "model_blocks.sp"
-    write_blocks_deck(blocks_deck, header, netlist, corner_value("SIGNOFF_VDD"))
+    write_blocks_deck(blocks_deck, header, netlist, rundata.corner_value("SIGNOFF_VDD"))
     print("model: block values (DAC bits, rppd body, bank, follower)")
     blocks_log = run_ngspice(blocks_deck, folder, "model_blocks")
     blocks = block_values(blocks_log)
@@ -759,7 +759,7 @@ def measure_parameters(folder, header, netlist, caps_path=DAC_CAPS):
     params, fitted, errors = fit_parameters(plan, measured, blocks, caps, scales)
     for name, value in fitted.items():
         print(f"model:   fitted {name} {value:.5g}")
-    seconds = analysis_seconds(log, "model_kernel") + analysis_seconds(blocks_log, "model_blocks")
+    seconds = rundata.seconds_in(log, "model_kernel") + rundata.seconds_in(blocks_log, "model_blocks")
     largest = np.max(ontimes, axis=0)
     figures = {"param_fit_error_lsb": float(np.max(np.abs(errors))),
                "param_fit_rms_lsb": float(np.sqrt(np.mean(errors ** 2))),
@@ -768,30 +768,6 @@ def measure_parameters(folder, header, netlist, caps_path=DAC_CAPS):
                "reset_residual_pct": 100 * params.reset_residual, "follower_gain": params.follower_gain,
                "param_cpu_s": seconds}
     return params, figures, plan, measured
-
-
-def analysis_seconds(log, name):
-    """CPU seconds that ngspice's rusage reported for a run."""
-    for line in log.splitlines():
-        if line.startswith("Total analysis time (seconds) ="):
-            try:
-                return float(line.split("=", 1)[1])
-            except ValueError:
-                break
-    raise ModelError(f"{name}: no analysis time in its log")
-
-
-def corner_value(name):
-    text = os.environ.get(name)
-    if text is None or not text.strip():
-        raise ModelError(f"{name} is not set")
-    try:
-        value = float(text)
-    except ValueError:
-        raise ModelError(f"{name} is not a number: {text}") from None
-    if not math.isfinite(value):
-        raise ModelError(f"{name} is not finite: {text}")
-    return value
 
 
 # Model runs in Icarus
@@ -982,7 +958,7 @@ def run_transistors(folder, header, netlist, plan):
     write_stopband_deck(deck, header, netlist, stimulus_path, plan)
     print(f"model: transistor stop-band, {len(plan)} frames")
     log = run_ngspice(deck, folder, "agreement_stopband")
-    return transistor_samples(folder, plan), analysis_seconds(log, "agreement_stopband")
+    return transistor_samples(folder, plan), rundata.seconds_in(log, "agreement_stopband")
 
 
 # Commands

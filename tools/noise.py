@@ -127,20 +127,6 @@ def read_columns(path, width):
     return rundata.load_columns(path, width)
 
 
-def corner_value(name):
-    """A corner variable that signoff sets; a missing one is an error, never a default."""
-    text = os.environ.get(name)
-    if text is None or not text.strip():
-        raise NoiseError(f"{name} is not set")
-    try:
-        value = float(text)
-    except ValueError:
-        raise NoiseError(f"{name} is not a number: {text}") from None
-    if not math.isfinite(value):
-        raise NoiseError(f"{name} is not finite: {text}")
-    return value
-
-
 def check_grid(freqs, name):
     """The spectrum must cover the whole band at the deck's density.
 
@@ -256,8 +242,8 @@ def main():
         print("noise: error: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 2
     try:
-        vdd = corner_value("SIGNOFF_VDD")
-        temp_c = corner_value("SIGNOFF_TEMP")
+        vdd = rundata.corner_value("SIGNOFF_VDD")
+        temp_c = rundata.corner_value("SIGNOFF_TEMP")
     except NoiseError as error:
         print(f"noise: error: {error}", file=sys.stderr)
         return 2

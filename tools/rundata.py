@@ -1,5 +1,6 @@
 """Run-folder tables for the post scripts"""
 
+import math
 import os
 from pathlib import Path
 
@@ -54,10 +55,29 @@ def analysis_seconds(log_path):
     path = Path(log_path)
     if not path.is_file():
         raise RunDataError(f"{path}: simulator log is missing")
-    for line in path.read_text(errors="replace").splitlines():
+    return seconds_in(path.read_text(errors="replace"), path)
+
+
+def seconds_in(text, what):
+    """CPU seconds that ngspice's rusage reported in a log's text."""
+    for line in text.splitlines():
         if line.startswith("Total analysis time (seconds) ="):
             try:
                 return float(line.split("=", 1)[1])
             except ValueError:
-                raise RunDataError(f"{path}: unreadable analysis time '{line}'") from None
-    raise RunDataError(f"{path}: no analysis time reported")
+                raise RunDataError(f"{what}: unreadable analysis time '{line}'") from None
+    raise RunDataError(f"{what}: no analysis time reported")
+
+
+def corner_value(name):
+    """A corner variable that signoff sets; a missing one is an error, never a default."""
+    text = os.environ.get(name)
+    if text is None or not text.strip():
+        raise RunDataError(f"{name} is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise RunDataError(f"{name} is not a number: {text}") from None
+    if not math.isfinite(value):
+        raise RunDataError(f"{name} is not finite: {text}")
+    return value

@@ -17,7 +17,9 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ("rtl/sf_clock_gate.sv", "rtl/sf_sequencer.sv")
 MODEL = "model/sf_model.sv"
 RESET_BENCH = "benches/sequencer/sequencer_reset_tb.sv"
+REFERENCE = "benches/sequencer/sequencer_reference.sv"
 MODEL_BENCH = "benches/sequencer/sequencer_model_tb.sv"
+MODEL_SOURCES = RTL + (MODEL, REFERENCE, MODEL_BENCH)
 TABLES = ("build/taps/lowpass_6mhz.hex", "build/taps/bandpass_31mhz.hex")
 KERNEL = "tools/kernel.csv"
 DAC_CAPS = "build/layout/sf_dac_caps.txt"
@@ -152,7 +154,7 @@ def main(argv=None):
                     f"+lowpass={ROOT / TABLES[0]}", f"+bandpass={ROOT / TABLES[1]}",
                     f"+window_delay_ps={WINDOW_DELAY_S * 1e12:g}", f"+tolerance_mv={TOLERANCE_MV:g}",
                     f"+positions={args.positions}"]
-        bench = counts(simulate(folder, "model", RTL + (MODEL, MODEL_BENCH), plusargs, sources))
+        bench = counts(simulate(folder, "model", MODEL_SOURCES, plusargs, sources))
         print(f"sequencer_tb: bench around the model, {bench['failures']} failures, "
               f"{bench['unknown_outputs']} unknown outputs")
     except (BenchError, taps.TableError, OSError, subprocess.TimeoutExpired) as error:

@@ -9,7 +9,6 @@ module sequencer_model_tb;
     localparam int BITS = TAPS * WORD;
     localparam int SLOTS = 65;
     localparam int HALVES = 2 * SLOTS;
-    localparam int SYNC_EDGES = 2;
     localparam int HALF_PS = 1000;
     localparam int FAST_HALF_PS = 20;
     localparam int INPUT_STEP_PS = 10;
@@ -118,28 +117,21 @@ module sequencer_model_tb;
     always #INPUT_STEP_PS
         vin = FULL_SCALE_V * $cos(2.0 * PI * tone_hz[tone] * ($realtime - tone_start_ps) * 1e-12);
 
-    // Reference model of the slot table, as in the RTL's timing testbench
-    bit           active = 1'b0;
-    int           sync_edges = SYNC_EDGES;
-    int           half = 0;
-    int           frame = 0;
-    logic [BITS-1:0] chain = '0;
-    logic [8:0]   prefetch = '0;
-    bit           loaded = 1'b0;
-    bit           accepted_next = 1'b0;
-    bit           accepted = 1'b0;
-    bit           clean = 1'b0;
-    bit           expect_tap = 1'b0;
-    bit           expect_rst = 1'b0;
-    bit           expect_hold = 1'b0;
-    bit           hold_known = 1'b0;
-    bit           expect_valid = 1'b0;
-    bit           valid_open = 1'b0;
-    logic [15:0]  expect_bus = '0;
-    int           frame_table = -1;
-    real          frame_phase = 0.0;
-    int           next_table = -1;
-    int           loaded_table = -1;
+    // Expected outputs per half-slot
+    //
+    // The bench tags each table it loads with its index while the table is
+    // whole, and the reference hands the tag on to the frames run on it.
+    bit          active;
+    int          half;
+    int          frame;
+    bit          loaded;
+    bit          expect_tap, expect_rst, expect_hold, hold_known, expect_valid, valid_open;
+    logic [15:0] expect_bus;
+    int          loaded_table = -1;
+    int          frame_table;
+    real         frame_phase = 0.0;
+
+    sequencer_reference reference (.*, .phase_errors());
 
     // Counters and reporting
     int    failures = 0;
@@ -159,88 +151,11 @@ module sequencer_model_tb;
         end
     endtask
 
-    function automatic logic [15:0] bus(input logic [8:0] word);
-        return word[8] ? {word[7:0], 8'h00} : {8'h00, word[7:0]};
-    endfunction
+    // Drop the tag on reset
+    always @(negedge rst_n) loaded_table = -1;
 
-    function automatic logic [8:0] chain_word(input int index);
-        return chain[BITS - 1 - WORD * index -: WORD];
-    endfunction
-
-    always @(negedge rst_n) begin
-        active = 1'b1;
-        sync_edges = 0;
-        half = 1;
-        chain = '0;
-        prefetch = '0;
-        loaded = 1'b0;
-        loaded_table = -1;
-        accepted_next = 1'b0;
-        accepted = 1'b0;
-        clean = 1'b0;
-        expect_tap = 1'b0;
-        expect_rst = 1'b0;
-        expect_hold = 1'b0;
-        hold_known = 1'b0;
-        expect_valid = 1'b0;
-        valid_open = 1'b0;
-        expect_bus = '0;
-    end
-
-    always @(posedge clk) if (active && rst_n && sync_edges < SYNC_EDGES) begin
-        sync_edges++;
-        if (sync_edges == SYNC_EDGES) half = 0;
-    end else if (active && rst_n) begin
-        half = (half + 1) % HALVES;
-
-        // Open a new frame; the tone's phase as tap 0's window opens
-        if (half == 0) begin
-            frame++;
-            accepted = accepted_next;
-            clean = 1'b1;
-            frame_table = next_table;
-            frame_phase = 2.0 * PI * tone_hz[tone] * ($realtime + window_delay_ps - tone_start_ps) * 1e-12;
-        end
-
-        if (half <= 126 && load) clean = 1'b0;
-
-        // Accept the next frame on entering the reset slot
-        if (half == 128) begin
-            accepted_next = run && !load && loaded;
-            next_table = loaded_table;
-        end
-
-        expect_tap = half < 128 && half % 4 == 0 && accepted && !load;
-        expect_rst = half == 128;
-
-        if (half % 4 == 2 && half <= 122) prefetch = chain_word(half / 4 + 1);
-        if (half == 128) prefetch = chain_word(0);
-
-        if (load === 1'b1) begin
-            chain = {chain[BITS-2:0], sdi};
-            loaded = 1'b1;
-        end
-
-        if (half == 64) begin
-            expect_hold = 1'b0;
-            expect_valid = 1'b0;
-            valid_open = 1'b0;
-            hold_known = 1'b1;
-        end
-    end
-
-    always @(negedge clk) if (active && rst_n && sync_edges == SYNC_EDGES) begin
-        half = (half + 1) % HALVES;
-        if ((half % 4 == 3 && half <= 123) || half == 129) expect_bus = bus(prefetch);
-        if (half == 129) expect_rst = 1'b0;
-
-        // Load rising between the last tap edge and HOLD leaves VALID open
-        if (half == 127) begin
-            expect_hold = 1'b1;
-            expect_valid = accepted && clean && !load;
-            valid_open = accepted && clean && load;
-        end
-    end
+    // Take the tone's phase as each frame opens, where tap 0's window starts
+    always @(frame) frame_phase = 2.0 * PI * tone_hz[tone] * ($realtime + window_delay_ps - tone_start_ps) * 1e-12;
 
     // Compare the outputs in the middle of every half-slot
     logic [20:0] outputs;

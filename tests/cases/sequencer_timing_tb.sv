@@ -8,7 +8,6 @@ module sequencer_timing_tb;
     localparam int WORD = 9;
     localparam int BITS = TAPS * WORD;
     localparam int SLOTS = 65;
-    localparam int HALVES = 2 * SLOTS;
     localparam int HALF_PS = 1000;
     localparam int LAUNCH_PS = 200;
     localparam int SAMPLE_PS = 500;
@@ -31,30 +30,15 @@ module sequencer_timing_tb;
 
     always #HALF_PS clk = ~clk;
 
-    // Reference model of the slot table
-    //
-    // The sequencer leaves reset on the second rising edge after rst_n rises
-    // (an edge at the very instant of the release is never used). The model
-    // calls that edge half-slot 0, so the next rising edge is half-slot 2.
-    localparam int SYNC_EDGES = 2;
+    // Expected outputs per half-slot
+    bit          active;
+    int          half;
+    int          frame;
+    bit          expect_tap, expect_rst, expect_hold, hold_known, expect_valid, valid_open;
+    logic [15:0] expect_bus;
+    int          phase_errors;
 
-    bit           active = 1'b0;
-    int           sync_edges = SYNC_EDGES;
-    int           half = 0;
-    int           frame = 0;
-    logic [BITS-1:0] chain = '0;
-    logic [8:0]   prefetch = '0;
-    bit           loaded = 1'b0;
-    bit           accepted_next = 1'b0;
-    bit           accepted = 1'b0;
-    bit           clean = 1'b0;
-    bit           expect_tap = 1'b0;
-    bit           expect_rst = 1'b0;
-    bit           expect_hold = 1'b0;
-    bit           hold_known = 1'b0;
-    bit           expect_valid = 1'b0;
-    bit           valid_open = 1'b0;
-    logic [15:0]  expect_bus = '0;
+    sequencer_reference reference (.*, .loaded_table(-1), .loaded(), .frame_table());
 
     // Counters and reporting
     int    failures = 0;
@@ -105,89 +89,8 @@ module sequencer_timing_tb;
         return word[8] ? {word[7:0], 8'h00} : {8'h00, word[7:0]};
     endfunction
 
-    function automatic logic [8:0] chain_word(input int index);
-        return chain[BITS - 1 - WORD * index -: WORD];
-    endfunction
-
-    always @(negedge rst_n) begin
-        active = 1'b1;
-        sync_edges = 0;
-        half = 1;
-        frame = 0;
-        chain = '0;
-        prefetch = '0;
-        loaded = 1'b0;
-        accepted_next = 1'b0;
-        accepted = 1'b0;
-        clean = 1'b0;
-        expect_tap = 1'b0;
-        expect_rst = 1'b0;
-        expect_hold = 1'b0;
-        hold_known = 1'b0;
-        expect_valid = 1'b0;
-        valid_open = 1'b0;
-        expect_bus = '0;
-    end
-
-    always @(posedge clk) if (active && rst_n && sync_edges < SYNC_EDGES) begin
-        sync_edges++;
-        if (sync_edges == SYNC_EDGES) half = 0;
-    end else if (active && rst_n) begin
-        half = (half + 1) % HALVES;
-        if (half % 2 != 0) fail(BENCH, "reference lost the clock phase");
-
-        // Open a new frame
-        if (half == 0) begin
-            frame++;
-            accepted = accepted_next;
-            clean = 1'b1;
-        end
-
-        // Track load over the frame
-        if (half <= 126 && load) clean = 1'b0;
-
-        // Accept the next frame on entering the reset slot
-        if (half == 128) accepted_next = run && !load && loaded;
-
-        expect_tap = half < 128 && half % 4 == 0 && accepted && !load;
-        expect_rst = half == 128;
-
-        // Prefetch from the table as it stood before this edge
-        if (half % 4 == 2 && half <= 122) prefetch = chain_word(half / 4 + 1);
-        if (half == 128) prefetch = chain_word(0);
-
-        // Shift the table
-        if (load === 1'b1) begin
-            chain = {chain[BITS-2:0], sdi};
-            loaded = 1'b1;
-        end
-
-        // End the hold
-        if (half == 64) begin
-            expect_hold = 1'b0;
-            expect_valid = 1'b0;
-            valid_open = 1'b0;
-            hold_known = 1'b1;
-        end
-    end
-
-    always @(negedge clk) if (active && rst_n && sync_edges == SYNC_EDGES) begin
-        half = (half + 1) % HALVES;
-        if (half % 2 != 1) fail(BENCH, "reference lost the clock phase");
-
-        if ((half % 4 == 3 && half <= 123) || half == 129) expect_bus = bus(prefetch);
-        if (half == 129) expect_rst = 1'b0;
-
-        // Start the hold and mark it
-        //
-        // When load rises between the last tap edge (126) and HOLD (127), the
-        // frame's taps were not disturbed; either VALID value is accepted there.
-        if (half == 127) begin
-            expect_hold = 1'b1;
-            expect_valid = accepted && clean && !load;
-            valid_open = accepted && clean && load;
-        end
-    end
+    // Reference out of step with the clock
+    always @(phase_errors) fail(BENCH, "reference lost the clock phase");
 
     // Table loaded in full by the bench
     logic [8:0] table_words [TAPS];

@@ -79,9 +79,10 @@ Python packages come from `requirements.txt` into `.venv` on first use.
 Scan every bin of the IF on the real-number model at tt. It draws and extracts the DAC core,
 builds the tap tables, and runs each bin's centre and harmonic images through the model
 with the sequencer RTL, printing each bin as it finishes and writing the response plot
-`build/scan/bins.png` (about a minute on an 8-core machine):
+`build/scan/bins.png`. From a fresh clone on an 8-core machine it takes about a minute, of
+which the scan itself is about 20 s:
 
-    make scan
+    make -j4 scan
 
 Run the tests:
 
