@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 TAP_TABLES := $(BUILD)/taps/lowpass_6mhz.hex $(BUILD)/taps/bandpass_31mhz.hex
 BIN_NUMBERS := 01 02 03 04 05 06 07 08 09 10 11 12 13 14
 TAP_TABLES += $(foreach number,$(BIN_NUMBERS),$(BUILD)/taps/bins/bin_k$(number).hex)
-STIMULI := $(BUILD)/stim/function.txt $(BUILD)/stim/stopband.txt $(BUILD)/stim/image.txt $(BUILD)/stim/clock.txt
+STIMULI := $(BUILD)/stim/function.txt $(BUILD)/stim/stopband.txt $(BUILD)/stim/image.txt
 COSIM := $(BUILD)/cosim/sequencer.vvp
 RTL := rtl/sf_clock_gate.sv rtl/sf_sequencer.sv
 KERNEL := tools/kernel.csv
@@ -51,9 +51,6 @@ $(PYTHON): requirements.txt
 
 $(TAP_TABLES) &: tools/taps.py $(KERNEL) $(EXTRACTED) $(PYTHON)
 	$(PYTHON) tools/taps.py --bins --out $(BUILD)/taps --kernel $(KERNEL) $(if $(wildcard $(DAC_CAPS)),--caps $(DAC_CAPS))
-
-$(BUILD)/stim/clock.txt: tools/frames.py $(PYTHON)
-	$(PYTHON) tools/frames.py clock $@
 
 $(BUILD)/stim/%.txt: tools/frames.py $(PYTHON)
 	$(PYTHON) tools/frames.py stimulus $* $@

@@ -6,7 +6,6 @@
 
 .model sequencer_model d_cosim(simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/cosim/sequencer.vvp" "+table$ROOT/build/taps/lowpass_6mhz.hex"])
-.model clock_source d_source(input_file="$ROOT/build/stim/clock.txt")
 .model stimulus_model filesource(file="$ROOT/build/stim/function.txt" amploffset=[0 0] amplscale=[1 1]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
 

@@ -247,10 +247,11 @@ Operating point at slow_cold
    48.8, 60.8 and 46.6 dB. The bank loses 2e-5 of its charge over a frame through it.
 
 Digital bench clock
-   The whole-scanner decks made their 500 MHz clock with a pulse source and an ADC bridge
-   into the co-simulated sequencer. The clock drives nothing analog, but each of its edges
-   was an analog breakpoint. A digital source reading the same edges from a file took 13 %
-   less CPU on a 400 ns run and held the same samples within 0.2 uV.
+   A digital source reading the 500 MHz clock's edges from a file, in place of the pulse
+   source and its ADC bridge, took 13 % less CPU on a 400 ns run with the same held samples.
+   In CI, though, the function bench then stopped at tt and slow_cold with "time reversal"
+   errors from the co-simulation at 1301 ns: ngspice rejected a step after the sequencer had
+   taken a clock event. The benches keep the pulse source and its bridge.
 
 Real-number model
 -----------------

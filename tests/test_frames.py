@@ -350,21 +350,3 @@ def test_prediction_takes_the_extracted_caps_when_built(tmp_path, monkeypatch):
     predicted = frames.stopband_prediction(40.0, "tt", table, extracted)["predicted_atten_db"]
     assert abs(predicted - NOMINAL_TT_ATTEN_DB) > 0.05
 
-
-def test_clock_rises_at_2ns_every_2ns_high_for_half():
-    print("frames: digital bench clock")
-    edges = frames.clock_edges(10e-9)
-    assert edges[0] == (0.0, 0)
-    rises = [moment for moment, level in edges if level == 1]
-    falls = [moment for moment, level in edges[1:] if level == 0]
-    assert rises == pytest.approx([2e-9, 4e-9, 6e-9, 8e-9])
-    assert falls == pytest.approx([3e-9, 5e-9, 7e-9, 9e-9])
-    assert [level for _, level in edges[1:]] == [1, 0] * 4
-
-
-def test_clock_file_reaches_every_bench(tmp_path):
-    path = tmp_path / "clock.txt"
-    frames.write_clock(path)
-    last = path.read_text().splitlines()[-1].split()
-    longest = max(frames.sample_time(len(plan) - 1) for plan in frames.PLANS.values()) + 5e-9
-    assert float(last[0]) > longest and last[1] in ("0s", "1s")

@@ -86,29 +86,6 @@ def stimulus(plan, points_per_cycle=128, max_step_s=1e-9):
     return np.vstack(rows)
 
 
-CLOCK_FIRST_EDGE_S = 2e-9
-CLOCK_PERIOD_S = 2e-9
-CLOCK_END_S = 4e-6
-
-
-def clock_edges(end_s=CLOCK_END_S):
-    """Digital bench clock as (time, level) pairs: first rising edge at 2 ns, 500 MHz, high half a period."""
-    edges = [(0.0, 0)]
-    count = int(round((end_s - CLOCK_FIRST_EDGE_S) / CLOCK_PERIOD_S))
-    for index in range(count):
-        rise = CLOCK_FIRST_EDGE_S + index * CLOCK_PERIOD_S
-        edges += [(rise, 1), (rise + 0.5 * CLOCK_PERIOD_S, 0)]
-    return edges
-
-
-def write_clock(path, end_s=CLOCK_END_S):
-    lines = ["* bench clock for d_source: time and level"]
-    lines += [f"{moment:.6e} {level}s" for moment, level in clock_edges(end_s)]
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
-    print(f"frames: clock to {end_s * 1e6:g} us, {path}")
-
-
 def write_stimulus(name, path):
     plan = PLANS[name]
     data = stimulus(plan)
@@ -319,8 +296,6 @@ def main(argv=None):
     make = commands.add_parser("stimulus")
     make.add_argument("name", choices=sorted(PLANS))
     make.add_argument("path")
-    clock = commands.add_parser("clock")
-    clock.add_argument("path")
     post = commands.add_parser("measure")
     post.add_argument("name", choices=sorted(PLANS))
     post.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", ""))
@@ -328,9 +303,6 @@ def main(argv=None):
 
     if args.command == "stimulus":
         write_stimulus(args.name, args.path)
-        return 0
-    if args.command == "clock":
-        write_clock(args.path)
         return 0
     if not args.folder:
         print("frames: error: no run folder (SIGNOFF_DIR is unset)", file=sys.stderr)

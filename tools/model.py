@@ -913,7 +913,6 @@ def write_stopband_deck(path, header, netlist, stimulus_path, plan, table=LOWPAS
         "",
         f'.model sequencer_model d_cosim(simulation="ivlng" delay=10p',
         f'+ sim_args=["{cosim}" "+table{table}"])',
-        f'.model clock_source d_source(input_file="{ROOT / "build" / "stim" / "clock.txt"}")',
         f'.model stimulus_model filesource(file="{stimulus_path}" amploffset=[0 0] amplscale=[1 1]',
         "+ timeoffset=0 timescale=1 timerelative=false amplstep=false)",
         "",

@@ -5,10 +5,10 @@ Vvdda vdda 0 {vdd}
 Vvddd vddd 0 {vddd}
 Ibias vdda ibias 20u
 
-* bench clock, 500 MHz, first rising edge at 2 ns opens the reset slot of frame 0
-* The clock only drives the co-simulated sequencer, so it stays digital: the deck's
-* clock_source reads its edges (build/stim/clock.txt), which adds no analog breakpoints.
-Aclk [clk_d] clock_source
+* bench clock, 500 MHz, first rising edge opens the reset slot of frame 0
+Vclk clk 0 pulse(0 {vddd} 1.975n 50p 50p 950p 2n)
+Aclk [clk] [clk_d] clock_bridge
+.model clock_bridge adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
 
 * sequencer in co-simulation
 Aseq [clk_d] [table_error sdo valid hold rst tap cr7 cr6 cr5 cr4 cr3 cr2 cr1 cr0
