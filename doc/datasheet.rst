@@ -289,9 +289,13 @@ To see the model at work, scan every bin at tt::
 
 It builds the tap tables, runs each bin's centre and harmonic images through the model with
 the sequencer RTL in Icarus, several bins at a time, prints each bin as it finishes and
-writes ``build/scan/bins.png``. On an 8-core machine the scan itself takes about 30 s.
+writes ``build/scan/bins.png``. On an 8-core machine the scan itself takes about 20 s.
 
 .. image:: img/scan_bins.png
+
+The plot above was written by ``make scan`` on commit 2059eaa: the tap tool's response of
+each bin with the tt kernel, and the model's level at each bin's centre and harmonic images
+with the parameters of ``model/params_tt.txt``.
 
 In CI the ``model`` bench gives the model's stop-band at every corner (project row
 ``model_stopband``, at least 30 dB), the ``agreement`` bench compares it with its own short
@@ -301,7 +305,7 @@ bench gives the worst harmonic-image rejection over the 14 bins.
 Performance
 -----------
 
-The figures below are from ``signoff run`` in CI on commit @COMMIT@ (``bash .ci/run``,
+The figures below are from ``signoff run`` in CI on commit 2059eaa (``bash .ci/run``,
 2026-12-20), written into the tables by ``make tables`` (``tools/tables.py``) from that run.
 Whole-scanner figures come from transient runs with the DAC core extracted from its layout
 (capacitance only) and the drivers, bank, common-mode generator and follower on their
@@ -313,7 +317,9 @@ capacitors wcs), fast_hot (ff, 1.32 V, 85 C, bcs).
 .. include:: performance.rst
 
 The stop-band stretch row is met at every corner. The stretch row on the model's image
-rejection of every bin is not: @IMAGE_MODEL@ The DNL row is also met in the drawn core's own
+rejection of every bin is not: the worst bin gives 23.7 dB at tt, 26.9 dB at slow_cold and 19.5 dB at
+fast_hot (the 7.81 MHz bin, whose third harmonic at 23.4 MHz lies on the 6 MHz prototype's
+skirt, and at slow_cold the 85.94 MHz bin). The DNL row is also met in the drawn core's own
 configuration (``signoff/sf_dac.toml``, the same 40 seeds on the DAC alone), where DRC and
 LVS pass.
 
@@ -342,9 +348,10 @@ matches every tap within 0.70 LSB of code 255, and the model with the parameters
 file served as a check of the model; no parameter is fitted to it.
 
 The tap tool's prediction of the stop-band at the corner, from its fitted kernel, lies
-@PREDICTION@ above the transistors (``stopband.prediction_gap_db``), because its slot kernel carries a branch node per bit
-where the series bits' strings keep charge on every inner node. The model carries those
-nodes and is the figure to use for a prediction.
+3.4, 1.9 and 3.2 dB above the transistors at tt, slow_cold and fast_hot
+(``stopband.prediction_gap_db``). Its slot kernel carries one node per bit, where the series
+bits' strings keep charge on every inner node. The model carries those nodes and is the
+figure to use for a prediction.
 
 Noise is an estimate from .noise: ngspice has no periodic noise analysis, and its devices are
 silent in transient. For every configuration of the frame (each tap's code, the reset and
@@ -370,7 +377,7 @@ Extraction is capacitance only, so the bus and gate-line resistances of the draw
 hand estimates (see Drawn DAC core) that no bench simulates. The sequencer's parasitics are
 the flow's single nominal set, used at both timing corners.
 
-The sequencer's worst slack is small: @SLACK@ (setup at the slow corner).
+The sequencer's worst slack is small: +0.032 ns (setup at the slow corner).
 
 At the crossed corner with slow transistors and fast resistors (ss, 1.08 V, -40 C, bcs) the
 unit switch reaches 3.33 % of R_u against its 3 % budget (``doc/crossed_corners.rst``).

@@ -4,8 +4,7 @@ Design review
 The plan of screenfilter was reviewed before any circuit was drawn, by reviewers who
 worked from the specification and the plan alone. A second reading of the plan against
 the specification followed. Every finding below was taken into the design. The last
-column names the test or run that covers it; where that part is not built yet, the
-finding stands in ``signoff/pending``.
+column names the test or run that covers it.
 
 Findings on the plan
 --------------------
@@ -43,12 +42,13 @@ Findings on the plan
        125 C, against 1 ns.
      - serious
      - Tap i+1 is prefetched during tap i into a rising-edge staging register from a
-       one-hot pointer; TH/CR are falling-edge registers fed flop to flop.
-     - Flow bench, worst slack at slow and fast (not built yet, pending).
+       one-hot pointer (since replaced by a registered tap index, C11); TH/CR are
+       falling-edge registers fed flop to flop.
+     - Bench ``flow``, worst slack at slow and fast (row ``sequencer_slack``).
    * - R4
      - Sequencer and common-mode generator power were budgeted too low.
      - serious
-     - Sequencer budget 2.5 mW with a one-hot pointer; the common-mode generator relies
+     - Sequencer budget 2.5 mW with a one-hot pointer (replaced, C11); the common-mode generator relies
        on a decoupling capacitor, not on a low output impedance.
      - Bench ``power`` at tt.
    * - R5

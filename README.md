@@ -24,42 +24,49 @@ the sequencer sets the filter.
 
 ## Results
 
-The figures below were measured by `signoff run` in CI on commit c513468 (`bash .ci/run`,
-2026-12-20). Whole-scanner rows run with the DAC core extracted from its layout and the
-other analog blocks on their schematics. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
--40 C, resistors and capacitors wcs), fast_hot (ff, 1.32 V, 85 C, bcs).
+The figures below were measured by `signoff run` in CI on commit 2059eaa (`bash .ci/run`,
+2026-12-20), where both configurations end in SIGNOFF PASS. Whole-scanner rows run on
+transistors with the DAC core extracted from its layout and the other analog blocks on
+their schematics; model rows come from the real-number model with its parameters measured
+at the same corner; sequencer rows from its routed layout. Corners: tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 1.32 V, 85 C,
+bcs).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| gain at 1.5 MHz, nearest either limit over source common modes 0.265 to 0.335 V | -3 to +1 dB | +0.01 dB | -0.23 dB | +0.15 dB | met |
-| stop-band, worst of 25, 60, 110 MHz (extracted core) | at least 30 dB | 45.3 dB | 45.4 dB | 45.9 dB | met |
+| gain at 1.5 MHz, nearest either limit over source common modes 0.265 to 0.335 V | -3 to +1 dB | +0.01 dB | -0.24 dB | +0.15 dB | met |
+| stop-band, worst of 25, 60, 110 MHz (extracted core) | at least 30 dB | 45.4 dB | 46.6 dB | 45.8 dB | met |
 | 5 MHz gain over 1.5 MHz | at least -3 dB | -1.77 dB | -1.86 dB | -1.66 dB | met |
 | 7 MHz loss over 1.5 MHz | at least 3 dB | 3.73 dB | 3.95 dB | 3.47 dB | met |
-| image rejection, 31.25 MHz bin at 93.75 MHz (extracted core) | at least 30 dB | 39.6 dB | 42.6 dB | 37.7 dB | met |
+| image rejection, 31.25 MHz bin at 93.75 MHz (extracted core) | at least 30 dB | 39.7 dB | 42.5 dB | 37.5 dB | met |
 | major-carry DNL, worst of 40 seeds (extracted core) | at most 1 LSB | | 0.55 LSB | | met |
 | differential noise at the bank, 85 C (estimate from .noise) | at most 65 uV rms | 43.8 uV | 44.4 uV | 43.8 uV | met |
-| power, analog blocks plus sequencer | at most 5 mW | 3.92 mW | | | met |
+| power, analog blocks on transistors plus the routed sequencer | at most 5 mW | 3.28 mW | | | met |
+| model against extracted transistors, stop-band | at most 3 dB | 0.15 dB | 1.96 dB | 1.44 dB | met |
 | common-mode loop phase margin, worse of reset open and closed | at least 45 deg | 83.9 deg | 80.8 deg | 87.2 deg | met |
-| model against extracted transistors | at most 3 dB | | | | not built (pending) |
-| sequencer bench, reset test, slack, routing | 0 | | | | not built (pending) |
-| stretch: stop-band (extracted core) | at least 40 dB | 45.3 dB | 45.4 dB | 45.9 dB | met |
-| stretch: image rejection of every bin on the model | at least 40 dB | | | | not built |
+| sequencer bench failures, reset test unknown outputs | 0 | 0, 0 | | | met |
+| sequencer worst slack at slow and fast, 5 % derate, routed | at least 0 ns | +0.032 ns | | | met |
+| sequencer routing violations | 0 | 0 | | | met |
+| stretch: stop-band (extracted core) | at least 40 dB | 45.4 dB | 46.6 dB | 45.8 dB | met |
+| stretch: image rejection of every bin on the model | at least 40 dB | 23.7 dB | 26.9 dB | 19.5 dB | not met |
 
-The drawn DAC core passes DRC and LVS in its own configuration (`signoff/sf_dac.toml`, last
-line SIGNOFF PASS in the same CI run). The project's own block rows all pass at every corner
-in the same run; `doc/datasheet.rst` lists them, with the slot kernel that the tap tool
-fits to the transistors. The crossed corners (`make crossed`, outside CI) are recorded in
-`doc/crossed_corners.rst`; one block row misses there.
+The drawn DAC core passes DRC and LVS in its own configuration (`signoff/sf_dac.toml`).
+The project's own block rows pass at every corner in the same run; `doc/datasheet.rst` lists
+them with the model's and the sequencer's figures. The crossed corners (`make crossed`,
+outside CI) are recorded in `doc/crossed_corners.rst` from a run on an earlier commit
+(36386af), before the tone benches' step cap and the sequencer's repair, and were not run
+again; one block row misses there and stands in `signoff/pending`.
 
 ![6 MHz low-pass bin](doc/img/lowpass_6mhz.png)
 
-The plot compares the tap tool's response of the 6 MHz table at three RC factors with the
-held-sample levels of the stopband bench at each corner, on the extracted core (written by
-`make plots`, from `tools/plots.py`, with the same run).
+The plot shows the tap tool's response of the 6 MHz table with each corner's kernel, the
+model's levels and the transistors' levels at each corner, on the extracted core (written by
+`make plots`, from `tools/plots.py`, with the same CI run).
 
 ![DAC core](doc/img/sf_dac_layout.png)
 
-What is not met, and every part not built yet, is listed in `signoff/pending`, which CI prints.
+What is not met, the image stretch row among it, is listed in `signoff/pending`, which CI
+prints.
 
 ## Getting started
 
