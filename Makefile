@@ -143,7 +143,7 @@ all: $(FLOW_REPORT)
 $(FLOW_REPORT): $(FLOW_SOURCES)
 	rm -rf $(FLOW_WORK)
 	mkdir -p $(FLOW_WORK)
-	cd $(FLOW_WORK) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	cd $(FLOW_WORK) && $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile \
 		DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=$(FLOW_THREADS) \
 		$(FLOW_REPORT) $(FLOW_RESULTS)/6_final.sdc >$(FLOW_WORK)/flow.log 2>&1 \
 		|| (tail -40 $(FLOW_WORK)/flow.log; false)
