@@ -4,7 +4,8 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-TAP_TABLES := $(BUILD)/taps/lowpass_6mhz.hex $(BUILD)/taps/bandpass_31mhz.hex
+WHOLE_BAND := $(BUILD)/taps/lowpass_6mhz_wholeband.txt
+TAP_TABLES := $(BUILD)/taps/lowpass_6mhz.hex $(BUILD)/taps/bandpass_31mhz.hex $(WHOLE_BAND)
 BIN_NUMBERS := 01 02 03 04 05 06 07 08 09 10 11 12 13 14
 TAP_TABLES += $(foreach number,$(BIN_NUMBERS),$(BUILD)/taps/bins/bin_k$(number).hex)
 STIMULI := $(BUILD)/stim/function.txt $(BUILD)/stim/stopband.txt $(BUILD)/stim/image.txt
@@ -54,6 +55,9 @@ $(TAP_TABLES) &: tools/taps.py $(KERNEL) $(EXTRACTED) $(PYTHON)
 
 $(BUILD)/stim/%.txt: tools/frames.py $(PYTHON)
 	$(PYTHON) tools/frames.py stimulus $* $@
+
+# The stop-band bench adds a tone at the 6 MHz table's whole-band worst frequency
+$(BUILD)/stim/stopband.txt: $(WHOLE_BAND)
 
 $(COSIM): $(RTL) benches/cosim/sequencer_cosim.sv
 	mkdir -p $(dir $@)

@@ -20,7 +20,7 @@
 set num_threads=1
 * Cap the step at 50 ps: at tt it held the stop-band tones within 0.3 dB of a run at
 * reltol 1e-4, where without it the 110 MHz tone read 1.6 dB low, and it costs less CPU.
-tran 500p 1846n 0 50p
+tran 500p 2106n 0 50p
 let held = v(sop) - v(son)
 wrdata held.txt held v(valid_a) v(error_a)
 rusage time

@@ -83,6 +83,8 @@ def test_gain_nearest_a_limit_in_either_order():
 
 
 CASES = Path(__file__).resolve().parent / "cases"
+# The whole-band tone of tests/cases/lowpass_wholeband.txt
+WHOLE_BAND_HZ = 88.59e6
 # The tap tool's tt stop-band of this table with the nominal kernel
 NOMINAL_TT_ATTEN_DB = 47.2045
 
@@ -101,14 +103,15 @@ def low_supply(monkeypatch):
 def nominal_kernel(monkeypatch):
     monkeypatch.setattr(frames, "LOWPASS_TABLE", CASES / "lowpass_nominal_kernel.hex")
     monkeypatch.setattr(frames, "KERNEL_FILE", CASES / "kernel_nominal.csv")
+    monkeypatch.setattr(frames, "WHOLE_BAND_FILE", CASES / "lowpass_wholeband.txt")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
 
 
 @pytest.mark.parametrize("worst_freq", [25e6, 110e6])
 def test_stopband_attenuation_and_band_edges(tmp_path, worst_freq, nominal_kernel):
-    plan = frames.PLANS["stopband"]
+    plan = frames.plan_for("stopband")
     levels = {(1.5e6, 0.0): 0.9, (5e6, 0.0): 0.9 * 10 ** (-2 / 20), (7e6, 0.0): 0.9 * 10 ** (-4 / 20),
-              (25e6, 0.0): 0.9e-2, (60e6, 0.0): 0.9e-2, (110e6, 0.0): 0.9e-2}
+              (25e6, 0.0): 0.9e-2, (60e6, 0.0): 0.9e-2, (110e6, 0.0): 0.9e-2, (WHOLE_BAND_HZ, 0.0): 0.9e-2}
     levels[(worst_freq, 0.0)] = 0.9 * 10 ** (-33 / 20)
     write_waveform(tmp_path, plan, held_values(plan, levels))
     figures = frames.measure("stopband", tmp_path)
@@ -158,8 +161,9 @@ def test_prediction_needs_its_kernel_and_table(tmp_path):
 
 def test_stopband_run_without_a_corner_fails(tmp_path, nominal_kernel, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER")
-    plan = frames.PLANS["stopband"]
-    levels = {(1.5e6, 0.0): 0.9, (5e6, 0.0): 0.8, (7e6, 0.0): 0.6, (25e6, 0.0): 0.01, (60e6, 0.0): 0.01, (110e6, 0.0): 0.01}
+    plan = frames.plan_for("stopband")
+    levels = {(1.5e6, 0.0): 0.9, (5e6, 0.0): 0.8, (7e6, 0.0): 0.6, (25e6, 0.0): 0.01, (60e6, 0.0): 0.01, (110e6, 0.0): 0.01,
+              (WHOLE_BAND_HZ, 0.0): 0.01}
     write_waveform(tmp_path, plan, held_values(plan, levels))
     with pytest.raises(frames.MeasureError, match="SIGNOFF_CORNER"):
         frames.measure("stopband", tmp_path)
@@ -350,3 +354,73 @@ def test_prediction_takes_the_extracted_caps_when_built(tmp_path, monkeypatch):
     predicted = frames.stopband_prediction(40.0, "tt", table, extracted)["predicted_atten_db"]
     assert abs(predicted - NOMINAL_TT_ATTEN_DB) > 0.05
 
+
+
+# Whole-band tone
+
+def stopband_levels(whole_level):
+    return {(1.5e6, 0.0): 0.9, (5e6, 0.0): 0.8, (7e6, 0.0): 0.6, (25e6, 0.0): 0.9e-2, (60e6, 0.0): 0.9e-2,
+            (110e6, 0.0): 0.9e-2, (WHOLE_BAND_HZ, 0.0): whole_level}
+
+
+def test_stopband_plan_ends_with_the_whole_band_tone(nominal_kernel):
+    plan = frames.plan_for("stopband")
+    assert len(plan) == len(frames.PLANS["stopband"]) + 2
+    assert [frame.freq_hz for frame in plan[-2:]] == [WHOLE_BAND_HZ, WHOLE_BAND_HZ]
+    assert [frame.phase_deg for frame in plan[-2:]] == [0.0, 90.0]
+
+
+@pytest.mark.parametrize("whole_db", [31.0, 52.0])
+def test_whole_band_tone_is_its_own_figure(tmp_path, nominal_kernel, whole_db):
+    plan = frames.plan_for("stopband")
+    levels = stopband_levels(0.9 * 10 ** (-whole_db / 20))
+    write_waveform(tmp_path, plan, held_values(plan, levels))
+    figures = frames.measure("stopband", tmp_path)
+    assert figures["atten_wholeband_db"] == pytest.approx(whole_db, abs=0.01)
+    assert figures["wholeband_tone_mhz"] == pytest.approx(88.59)
+    assert figures["atten_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_stopband_stimulus_carries_the_whole_band_tone(tmp_path, nominal_kernel):
+    frames.write_stimulus("stopband", tmp_path / "stim.txt")
+    data = np.loadtxt(tmp_path / "stim.txt")
+    plan = frames.plan_for("stopband")
+    start = frames.frame_start(len(plan) - 2)
+    inside = (data[:, 0] > start) & (data[:, 0] < start + 100e-9)
+    spectrum = np.abs(np.fft.rfft(np.interp(np.arange(start, start + 100e-9, 0.1e-9), data[inside, 0], data[inside, 1])))
+    peak_hz = np.argmax(spectrum[1:]) + 1
+    assert peak_hz / 100e-9 == pytest.approx(WHOLE_BAND_HZ, abs=10e6)
+
+
+@pytest.mark.parametrize("text", ["", "88.59 MHz\n", "130000000 20.0\n"])
+def test_stopband_fails_on_a_bad_whole_band_file(tmp_path, nominal_kernel, text):
+    (tmp_path / "whole.txt").write_text(text)
+    with pytest.raises(frames.MeasureError):
+        frames.plan_for("stopband", tmp_path / "whole.txt")
+
+
+def test_stopband_fails_without_a_whole_band_file(tmp_path, nominal_kernel):
+    with pytest.raises(frames.MeasureError, match="cannot read"):
+        frames.plan_for("stopband", tmp_path / "absent.txt")
+
+
+# Operating point
+
+def test_transient_operating_point_fails_the_run(tmp_path):
+    plan = frames.PLANS["image"]
+    levels = {(31.25e6, 0.0): 0.8, (93.75e6, 0.0): 0.008}
+    write_waveform(tmp_path, plan, held_values(plan, levels))
+    assert frames.measure("image", tmp_path)["rejection_db"] == pytest.approx(40.0, abs=0.01)
+    (tmp_path / "run.log").write_text("Note: Transient op started\nTransient op finished successfully\n"
+                                      "Total analysis time (seconds) = 321.5\n")
+    with pytest.raises(frames.MeasureError, match="transient"):
+        frames.measure("image", tmp_path)
+
+
+def test_missing_log_fails(tmp_path):
+    plan = frames.PLANS["image"]
+    levels = {(31.25e6, 0.0): 0.8, (93.75e6, 0.0): 0.008}
+    write_waveform(tmp_path, plan, held_values(plan, levels))
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(frames.MeasureError, match="log is missing"):
+        frames.measure("image", tmp_path)

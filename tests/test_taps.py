@@ -10,6 +10,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import taps  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
+
 CIRCUIT = taps.Circuit()
 
 
@@ -363,3 +365,74 @@ def test_one_bin_from_the_command_line(tmp_path, monkeypatch, capsys):
     assert table.with_suffix(".csv").is_file()
     with pytest.raises(taps.TableError):
         taps.main(["--out", str(tmp_path), "--center-mhz", "150"])
+
+
+# Whole-band worst frequency
+
+def two_peaks(first_hz, first, second_hz, second, width_hz=0.3e6):
+    def magnitude(freqs):
+        freqs = np.asarray(freqs)
+        return (first * np.exp(-((freqs - first_hz) / width_hz) ** 2)
+                + second * np.exp(-((freqs - second_hz) / width_hz) ** 2) + 1e-3)
+    return magnitude
+
+
+@pytest.mark.parametrize("low, high", [(1.0, 2.0), (2.0, 1.0)])
+def test_peak_search_takes_the_larger_peak_in_either_order(low, high):
+    freq, value = taps.peak_frequency(two_peaks(40e6, low, 100e6, high))
+    expected_hz = 40e6 if low > high else 100e6
+    assert freq == pytest.approx(expected_hz, abs=0.01e6)
+    assert value == pytest.approx(max(low, high), rel=1e-3)
+
+
+def test_peak_between_grid_points_is_refined():
+    freq, value = taps.peak_frequency(two_peaks(60.13e6, 1.0, 90e6, 0.9, width_hz=1e6))
+    assert freq == pytest.approx(60.13e6, abs=0.006e6)
+    assert value == pytest.approx(1.0, rel=0.02)
+
+
+def test_peak_at_the_band_edge_stays_inside_the_band():
+    freq, _ = taps.peak_frequency(lambda freqs: 1.0 / np.asarray(freqs))
+    assert freq == pytest.approx(25e6)
+    freq, _ = taps.peak_frequency(lambda freqs: np.asarray(freqs))
+    assert freq == pytest.approx(125e6)
+
+
+def test_peak_search_rejects_a_non_finite_response():
+    with pytest.raises(taps.TableError, match="not finite"):
+        taps.peak_frequency(lambda freqs: np.where(np.asarray(freqs) > 80e6, np.nan, 1.0))
+
+
+def test_whole_band_worst_matches_a_dense_sweep():
+    words = taps.read_table(CASES / "lowpass_nominal_kernel.hex")
+    freq, atten = taps.whole_band_worst(words)
+    dense = np.arange(25e6, 125e6 + 1, 0.005e6)
+    reference = abs(taps.response(words, (1.5e6,))[0])
+    levels = np.abs(taps.response(words, dense)) / reference
+    assert atten == pytest.approx(-20 * math.log10(levels.max()), abs=0.05)
+    assert freq == pytest.approx(dense[np.argmax(levels)], abs=0.02e6)
+    assert atten < taps.lowpass_figures(words)["atten_db"]
+
+
+def test_whole_band_file_round_trip(tmp_path):
+    words = taps.read_table(CASES / "lowpass_nominal_kernel.hex")
+    freq, _ = taps.write_whole_band(tmp_path / "whole.txt", words, taps.Circuit(), ["test"])
+    assert taps.read_whole_band(tmp_path / "whole.txt") == pytest.approx(freq, abs=1.0)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("", "expected one line"),
+    ("88590000\n", "expected one line"),
+    ("88.59MHz 37.1\n", "not two numbers"),
+    ("12000000 37.1\n", "outside"),
+    ("88590000 37.1\n60000000 40.0\n", "expected one line"),
+])
+def test_whole_band_file_must_be_well_formed(tmp_path, text, match):
+    (tmp_path / "whole.txt").write_text(text)
+    with pytest.raises(taps.TableError, match=match):
+        taps.read_whole_band(tmp_path / "whole.txt")
+
+
+def test_whole_band_file_must_exist(tmp_path):
+    with pytest.raises(taps.TableError, match="cannot read"):
+        taps.read_whole_band(tmp_path / "absent.txt")

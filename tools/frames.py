@@ -16,6 +16,7 @@ import taps  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LOWPASS_TABLE = ROOT / "build" / "taps" / "lowpass_6mhz.hex"
+WHOLE_BAND_FILE = ROOT / "build" / "taps" / "lowpass_6mhz_wholeband.txt"
 KERNEL_FILE = ROOT / "tools" / "kernel.csv"
 DAC_CAPS = ROOT / "build" / "layout" / "sf_dac_caps.txt"
 
@@ -51,13 +52,33 @@ def tone_pair(freq_hz, cm_offset_v=0.0):
 # input may sit away from VCM
 FUNCTION_CM_STEP_V = 0.035
 
+# The stop-band row's tones
+STOP_TONES_HZ = (25e6, 60e6, 110e6)
+
 PLANS = {
     "function": [Frame(), Frame()] + tone_pair(1.5e6)
     + [Frame(0.0, 0.0, FUNCTION_CM_STEP_V)] + tone_pair(1.5e6, FUNCTION_CM_STEP_V)
     + [Frame(0.0, 0.0, -FUNCTION_CM_STEP_V)] + tone_pair(1.5e6, -FUNCTION_CM_STEP_V),
-    "stopband": [Frame(), Frame()] + sum((tone_pair(f) for f in (1.5e6, 5e6, 7e6, 25e6, 60e6, 110e6)), []),
+    "stopband": [Frame(), Frame()] + sum((tone_pair(f) for f in (1.5e6, 5e6, 7e6) + STOP_TONES_HZ), []),
     "image": [Frame(), Frame()] + tone_pair(31.25e6) + tone_pair(93.75e6),
 }
+
+
+def whole_band_hz(path=None):
+    """The table's worst stop-band frequency over the whole band, as the tap tool found it at build time."""
+    try:
+        return taps.read_whole_band(WHOLE_BAND_FILE if path is None else path)
+    except taps.TableError as error:
+        raise MeasureError(str(error)) from None
+
+
+def plan_for(name, whole_band_path=None):
+    """Frames of a bench: the stop-band bench adds a tone at the table's whole-band worst frequency."""
+    if name not in PLANS:
+        raise MeasureError(f"no frame plan for bench {name}")
+    if name == "stopband":
+        return PLANS[name] + tone_pair(whole_band_hz(whole_band_path))
+    return PLANS[name]
 
 
 MeasureError = rundata.RunDataError
@@ -87,7 +108,7 @@ def stimulus(plan, points_per_cycle=128, max_step_s=1e-9):
 
 
 def write_stimulus(name, path):
-    plan = PLANS[name]
+    plan = plan_for(name)
     data = stimulus(plan)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     np.savetxt(path, data, fmt="%.6e")
@@ -227,10 +248,13 @@ def figures_for(name, plan, samples):
         figures.update(gains)
     elif name == "stopband":
         reference = levels[(1.5e6, 0.0)]
-        stops = {f: db(reference / levels[(f, 0.0)]) for f in (25e6, 60e6, 110e6)}
+        stops = {f: db(reference / levels[(f, 0.0)]) for f in STOP_TONES_HZ}
         _, figures["atten_db"] = worst(stops)
         for freq, value in stops.items():
             figures[f"atten_{freq / 1e6:.0f}mhz_db"] = value
+        whole = [frame.freq_hz for frame in plan if frame.toned][-1]
+        figures["wholeband_tone_mhz"] = whole / 1e6
+        figures["atten_wholeband_db"] = db(reference / levels[(whole, 0.0)])
         figures["gain_5mhz_db"] = db(levels[(5e6, 0.0)] / reference)
         figures["loss_7mhz_db"] = -db(levels[(7e6, 0.0)] / reference)
     elif name == "image":
@@ -266,8 +290,22 @@ def stopband_prediction(measured_db, corner, table_path=None, kernel_path=None):
 analysis_seconds = rundata.analysis_seconds
 
 
-def measure(name, folder):
-    plan = PLANS[name]
+def operating_point_problem(log_path):
+    """Why a run's log shows an unusable operating point, or None."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: simulator log is missing")
+    text = path.read_text(errors="replace").lower()
+    if "transient op" in text:
+        return "the operating point fell back to a transient one"
+    return None
+
+
+def measure(name, folder, whole_band_path=None):
+    problem = operating_point_problem(Path(folder) / "run.log")
+    if problem:
+        raise MeasureError(f"{Path(folder) / 'run.log'}: {problem}, so the offset and floor frames cannot be trusted")
+    plan = plan_for(name, whole_band_path)
     times, values, valid = read_waveform(Path(folder) / "held.txt")
     samples = [float(np.interp(sample_time(i), times, values)) for i in range(len(plan))]
     for index in range(len(plan)):

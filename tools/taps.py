@@ -17,6 +17,9 @@ CODE_MAX = 255
 WORD_MAX = 0x1FF
 RC_FACTORS = (0.80, 1.00, 1.27)
 STOP_FREQS_HZ = (25e6, 60e6, 110e6)
+WHOLE_BAND_HZ = (25e6, 125e6)
+WHOLE_BAND_GRID_HZ = 0.25e6
+WHOLE_BAND_FINE_HZ = 0.01e6
 REF_FREQ_HZ = 1.5e6
 SPAN_HZ = 120e6
 BIN_SPACING_HZ = 7.8125e6
@@ -337,6 +340,58 @@ def lowpass_figures(words, rc_factor=1.0, circuit=Circuit(), band=Band()):
     }
 
 
+def peak_frequency(magnitude, band_hz=WHOLE_BAND_HZ, grid_hz=WHOLE_BAND_GRID_HZ, fine_hz=WHOLE_BAND_FINE_HZ):
+    """Frequency and value of the largest magnitude over a band, on a grid refined around its peak."""
+    low, high = band_hz
+    if not 0 < low < high or not 0 < fine_hz <= grid_hz:
+        raise TableError(f"cannot search {low / 1e6:g} to {high / 1e6:g} MHz on a {grid_hz / 1e6:g} MHz grid")
+    best = None
+    for step, span in ((grid_hz, (low, high)), (fine_hz, None)):
+        if span is None:
+            span = (max(low, best[0] - grid_hz), min(high, best[0] + grid_hz))
+        count = int(round((span[1] - span[0]) / step))
+        freqs = span[0] + step * np.arange(count + 1)
+        values = np.asarray(magnitude(freqs), dtype=float)
+        if values.shape != freqs.shape or not np.all(np.isfinite(values)):
+            raise TableError("the response is not finite over the band")
+        index = int(np.argmax(values))
+        best = (float(freqs[index]), float(values[index]))
+    return best
+
+
+def whole_band_worst(words, rc_factor=1.0, circuit=Circuit(), band_hz=WHOLE_BAND_HZ):
+    """Frequency of the least stop-band attenuation over a whole band, and that attenuation below 1.5 MHz."""
+    reference = abs(response(words, (REF_FREQ_HZ,), rc_factor, circuit)[0])
+    freq, level = peak_frequency(lambda freqs: np.abs(response(words, freqs, rc_factor, circuit)) / reference, band_hz)
+    return freq, -20 * math.log10(level)
+
+
+def write_whole_band(path, words, circuit, header):
+    freq, atten = whole_band_worst(words, 1.0, circuit)
+    lines = [f"// {line}" for line in header]
+    lines.append(f"{freq:.0f} {atten:.2f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return freq, atten
+
+
+def read_whole_band(path):
+    """Frequency in Hz of the whole-band tone, from a file written by write_whole_band."""
+    text = read_text(path, "whole-band tone")
+    rows = [line.split("//", 1)[0].split() for line in text.splitlines()]
+    rows = [row for row in rows if row]
+    if len(rows) != 1 or len(rows[0]) != 2:
+        raise TableError(f"{path}: expected one line 'frequency_hz attenuation_db'")
+    try:
+        freq = float(rows[0][0])
+        float(rows[0][1])
+    except ValueError:
+        raise TableError(f"{path}: '{' '.join(rows[0])}' is not two numbers") from None
+    low, high = WHOLE_BAND_HZ
+    if not low <= freq <= high:
+        raise TableError(f"{path}: {freq / 1e6:g} MHz is outside {low / 1e6:g} to {high / 1e6:g} MHz")
+    return freq
+
+
 def image_rejection_db(words, center_hz, image_hz, rc_factor=1.0, circuit=Circuit()):
     magnitude = np.abs(response(words, (center_hz, image_hz), rc_factor, circuit))
     return 20 * math.log10(magnitude[0] / magnitude[1])
@@ -648,6 +703,10 @@ def main(argv=None):
     write_table(out / "lowpass_6mhz.hex", lowpass,
                 [source, f"6 MHz low-pass bin, {window}", kernel, caps_note, kernel_note])
     write_response(out / "lowpass_6mhz.csv", lowpass, 0.0, circuit)
+    freq, atten = write_whole_band(out / "lowpass_6mhz_wholeband.txt", lowpass, circuit, [
+        source, "least attenuation of the 6 MHz table over 25 to 125 MHz with the tt kernel at RC x1.00",
+        "frequency_hz attenuation_db"])
+    print(f"taps: whole-band worst of the 6 MHz table at {freq / 1e6:.2f} MHz, {atten:.1f} dB (tt kernel)")
 
     # Design the 31.25 MHz bin from the same prototype
     bandpass = design_table(cutoff, beta, 31.25e6, design_circuit)
