@@ -82,6 +82,9 @@ SPECIFICATION = [
      each("stopband", ["atten_db"], "{:.1f} dB")),
     ("Attenuation at 25, 60, 110 MHz", "",
      each("stopband", ["atten_25mhz_db", "atten_60mhz_db", "atten_110mhz_db"], "{:.1f}, {:.1f}, {:.1f} dB")),
+    ("Stop-band at the whole-band tone, where the tap tool puts the 6 MHz table's least attenuation "
+     "over 25 to 125 MHz at tt (project row; extracted core)", "at least 30 dB",
+     each("stopband", ["atten_wholeband_db", "wholeband_tone_mhz"], "{:.1f} dB at {:.2f} MHz")),
     ("Gain at 5 MHz over 1.5 MHz", "at least -3 dB", each("stopband", ["gain_5mhz_db"], "{:.2f} dB")),
     ("Loss at 7 MHz over 1.5 MHz", "at least 3 dB", each("stopband", ["loss_7mhz_db"], "{:.2f} dB")),
     ("Image rejection, 31.25 MHz bin at 93.75 MHz (extracted core)", "at least 30 dB",
