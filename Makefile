@@ -64,6 +64,13 @@ all: $(KERNEL_SOURCES)
 $(KERNEL_SOURCES): tools/kernel.py $(PYTHON)
 	$(PYTHON) tools/kernel.py sources $@
 
+# Copy sf_cmgen with its decoupling channels in series segments for the segmented kick bench
+SEGMENTED_CMGEN := $(BUILD)/cmgen/sf_cmgen_segmented.spice
+all: $(SEGMENTED_CMGEN)
+
+$(SEGMENTED_CMGEN): tools/channels.py cells/sf_cmgen.spice $(PYTHON)
+	$(PYTHON) tools/channels.py cells/sf_cmgen.spice $@ --segments 3 --name sf_cmgen_segmented
+
 # Fit the slot kernel at every corner; a run whose post script fails still leaves its wave for the fit
 .PHONY: kernel kernel-weights
 kernel: $(KERNEL_SOURCES) $(EXTRACTED) $(PYTHON)

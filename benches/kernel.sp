@@ -5,6 +5,9 @@ screenfilter slot kernel on transistors
 * tools/kernel.py writes them with the frame plan that its post script reads.
 .include $ROOT/build/kernel/kernel_sources.spice
 
+.include $ROOT/cells/sf_top.spice
+.include $ROOT/benches/include/sampler.spice
+
 * supplies and bias
 VDDA vdda 0 {vdd}
 VSEL bsel 0 {vdd}
@@ -14,17 +17,15 @@ IBIAS vdda ibias 20u
 RINP inps inp 50
 RINN inns inn 50
 
-* drivers, DAC, bank and common-mode generator
-XDRV tap rst th7 th6 th5 th4 th3 th2 th1 th0 cr7 cr6 cr5 cr4 cr3 cr2 cr1 cr0
-+ gt7 gt6 gt5 gt4 gt3 gt2 gt1 gt0 gx7 gx6 gx5 gx4 gx3 gx2 gx1 gx0 gr vdda 0 sf_drivers
-XDAC inp inn outp outn gt7 gt6 gt5 gt4 gt3 gt2 gt1 gt0 gx7 gx6 gx5 gx4 gx3 gx2 gx1 gx0 0 sf_dac
-XBANK outp outn vcm gr bsel bsel bsel bsel bsel 0 sf_bank
-XCMGEN ibias vcm pb vdda 0 sf_cmgen
+* scanner core, with the wiring estimates and the followers on PB
+XCORE inp inn fop fon outp outn vcm tap rst th7 th6 th5 th4 th3 th2 th1 th0 cr7 cr6 cr5 cr4 cr3 cr2 cr1 cr0
++ bsel bsel bsel bsel bsel ibias vdda 0 sf_top
 
-* estimate: wiring between blocks, as in sf_top
-CWOP outp 0 20f
-CWON outn 0 20f
-CWCM vcm 0 30f
+* next stage
+* Every kernel frame has its taps in tap slots 0 and 1, where the sequencer holds
+* HOLD high from the frame before (half-slot 127 to half-slot 64), so HOLD is tied high.
+VHOLD hold 0 {vddd}
+XSMP fop fon sop son hold vdda 0 sampler
 
 * one resistor unit of sf_dac at 0.1 V
 VUNIT unit 0 0.1

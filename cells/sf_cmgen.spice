@@ -68,27 +68,14 @@ XMPD1 PB PB VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.5p ps=11.36u p
 XMPD2 PB PB VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.5p ps=11.36u pd=0.6u
 
 * decoupling capacitor
-* PMOS in inversion (gate at VCM, channel at VDDA) gives 12 fF/um2 and dominates the loop.
-XCD1 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u  ; 2.4 pF each, 20 of them 48 pF
-XCD2 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD3 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD4 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD5 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD6 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD7 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD8 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD9 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD10 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD11 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD12 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD13 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD14 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD15 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD16 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD17 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD18 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD19 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
-XCD20 VDDA VCM VDDA VDDA sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3p ps=21.36u pd=0.6u
+* PMOS in inversion (gate at VCM, channel at VDDA) at about 12 fF/um2 sets the loop's
+* dominant pole. The kit runs MOS quasi-statically, so a long channel is credited with
+* charge that its own RC holds back from the reset kick. At 1 um the channel responds
+* in tens of ps, which the segmented kick bench checks.
+XCD1 VDDA VCM VDDA VDDA sg13_lv_pmos w=1000u l=1u ng=100 as=173.4p ad=170p ps=1054.68u pd=1034u  ; 12 pF each, 48 pF in all; split into segments, 1 um keeps 96 % of C at 1 GHz at slow_cold, 2 um only 70 %
+XCD2 VDDA VCM VDDA VDDA sg13_lv_pmos w=1000u l=1u ng=100 as=173.4p ad=170p ps=1054.68u pd=1034u
+XCD3 VDDA VCM VDDA VDDA sg13_lv_pmos w=1000u l=1u ng=100 as=173.4p ad=170p ps=1054.68u pd=1034u
+XCD4 VDDA VCM VDDA VDDA sg13_lv_pmos w=1000u l=1u ng=100 as=173.4p ad=170p ps=1054.68u pd=1034u
 
 * wire loads (estimates)
 CWX X VSS 5f  ; estimate
