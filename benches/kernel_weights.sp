@@ -26,6 +26,13 @@ CWOP outp 0 20f
 CWON outn 0 20f
 CWCM vcm 0 30f
 
+* followers and the next stage, as in every scanner bench
+* HOLD is tied high: the follower keeps the sampler's state off the bank.
+.include $ROOT/benches/include/sampler.spice
+XFOL outp outn fop fon pb vdda 0 sf_follower
+VHOLD hold 0 {vdd}
+XSMP fop fon sop son hold vdda 0 sampler
+
 * one resistor unit of sf_dac at 0.1 V
 VUNIT unit 0 0.1
 XRUNIT unit 0 0 rppd w=1u l=37.07u b=0
