@@ -30,16 +30,18 @@ all: $(TAP_TABLES) $(STIMULI) $(COSIM) $(LAYOUT) $(EXTRACTED)
 
 layout: $(LAYOUT) $(EXTRACTED)
 
-$(LAYOUT): layout/sf_dac.tcl layout/extblock.py
+$(LAYOUT): layout/sf_dac.tcl layout/extblock.py tools/gradient.py
 	mkdir -p $(BUILD)/layout
-	rm -f $(BUILD)/layout/sf_dac_magic.gds
+	rm -f $(BUILD)/layout/sf_dac_magic.gds $(BUILD)/layout/sf_dac_lines.txt $(BUILD)/layout/sf_dac_columns.txt
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sf_dac.tcl </dev/null >$(BUILD)/layout.log 2>&1 || (cat $(BUILD)/layout.log; false)
 	grep '^sf_dac:' $(BUILD)/layout.log
+	$(KLAYOUT_PYTHON) tools/gradient.py $(BUILD)/layout/sf_dac_columns.txt
 	$(KLAYOUT_PYTHON) layout/extblock.py $(BUILD)/layout/sf_dac_magic.gds $@
 
-$(EXTRACTED): $(LAYOUT) cells/sf_dac.spice signoff/sf_dac.toml tools/fingers.py $(PYTHON)
+$(EXTRACTED): $(LAYOUT) cells/sf_dac.spice signoff/sf_dac.toml tools/fingers.py tools/gatelines.py $(PYTHON)
 	signoff extract -D extracted= signoff/sf_dac.toml sf_dac
-	$(PYTHON) tools/fingers.py $(BUILD)/extracted/sf_dac.spice $@ --caps $(BUILD)/layout/sf_dac_caps.txt
+	$(PYTHON) tools/fingers.py $(BUILD)/extracted/sf_dac.spice $@ --caps $(BUILD)/layout/sf_dac_caps.txt \
+		--lines $(BUILD)/layout/sf_dac_lines.txt
 
 layout-png: $(LAYOUT) layout/png.py
 	$(KLAYOUT_PYTHON) layout/png.py $(LAYOUT) doc/img/sf_dac_layout.png

@@ -3,9 +3,13 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gatelines  # noqa: E402
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 SUMMED = ("w", "ad", "as", "pd", "ps", "ng")
@@ -67,8 +71,11 @@ def mos_card(line):
     return positional[0], positional[1:5], positional[5], parameters
 
 
-def merge(text):
-    """The netlist with parallel fingers as one device each, and counts of (fingers, devices, capacitors)."""
+def merge(text, gates=None):
+    """The netlist with parallel fingers as one device each, and counts of (fingers, devices, capacitors).
+
+    gates maps a gate net to the node that its merged devices are moved to."""
+    gates = {key.lower(): node for key, node in (gates or {}).items()}
     lines = joined_lines(text)
     groups = {}
     order = []
@@ -106,7 +113,8 @@ def merge(text):
         terminals = sorted(group["nodes"], key=lambda node: (group["area"][node], list(group["nodes"]).index(node)))
         drain = terminals[0]
         source = terminals[-1]
-        fields = [group["name"], group["nodes"][drain], group["gate"], group["nodes"][source], group["bulk"], group["model"],
+        gate = gates.get(group["gate"].lower(), group["gate"])
+        fields = [group["name"], group["nodes"][drain], gate, group["nodes"][source], group["bulk"], group["model"],
                   f"w={group['w'] * 1e6:.6g}u", f"ng={group['ng']}",
                   f"ad={group['area'][drain] * 1e12:.6g}p", f"as={group['area'][source] * 1e12:.6g}p",
                   f"pd={group['perimeter'][drain] * 1e6:.6g}u", f"ps={group['perimeter'][source] * 1e6:.6g}u"]
@@ -117,7 +125,23 @@ def merge(text):
         raise NetlistError("no .subckt ... .ends block")
     if fingers == 0:
         raise NetlistError("no MOS devices found")
+    moved = {group["gate"].lower() for group in groups.values()} & set(gates)
+    if moved != set(gates):
+        raise NetlistError("no switch on gate " + " ".join(sorted(set(gates) - moved)))
     return "\n".join(out) + "\n", (fingers, len(order), capacitors)
+
+
+def add_ladder(text, lines_path):
+    """The netlist with each gate line's switches behind its drawn resistance, and the line figures."""
+    lines = gatelines.read_lines(lines_path)
+    wire = node_capacitance(text, gatelines.NETS)
+    figures = gatelines.all_figures(lines, wire)
+    merged, counts = merge(text, {net: f"{net}_far" for net in gatelines.NETS})
+    out = merged.splitlines()
+    end = max(index for index, line in enumerate(out) if line.lower().startswith(".ends"))
+    cards = ["* gate-line resistance from the drawn widths at typical sheet resistance (tools/gatelines.py)"]
+    cards += gatelines.ladder_cards(figures)
+    return "\n".join(out[:end] + cards + out[end:]) + "\n", counts, figures
 
 
 def node_capacitance(text, nodes=CAP_NODES):
@@ -148,20 +172,29 @@ def main(argv=None):
     parser.add_argument("extracted")
     parser.add_argument("merged")
     parser.add_argument("--caps", help="node capacitance table to write")
+    parser.add_argument("--lines", help="gate line file of the layout, to put each line's resistance before its switches")
     args = parser.parse_args(argv)
+    figures = None
     try:
         text = Path(args.extracted).read_text()
-        merged, (fingers, devices, capacitors) = merge(text)
+        if args.lines:
+            merged, (fingers, devices, capacitors), figures = add_ladder(text, args.lines)
+        else:
+            merged, (fingers, devices, capacitors) = merge(text)
         if sum(1 for line in joined_lines(merged) if line[:1].upper() == "C") != capacitors:
             raise NetlistError("capacitor count changed in the merge")
         caps = node_capacitance(merged) if args.caps else None
-    except (OSError, NetlistError) as error:
+    except (OSError, NetlistError, gatelines.LinesError) as error:
         print(f"error: {args.extracted}: {error}", file=sys.stderr)
         return 1
 
     Path(args.merged).parent.mkdir(parents=True, exist_ok=True)
     Path(args.merged).write_text(merged)
     print(f"fingers: {fingers} MOS cards into {devices} devices, {capacitors} capacitors kept, wrote {args.merged}")
+    if figures:
+        print(f"fingers: gate lines from {args.lines}, ladder resistor before each line's switches")
+        for net, figure in figures.items():
+            print(f"fingers: {net} far switch {figure['far_ohm']:.2f} Ohm, {figure['far_ps']:.3f} ps, ladder {figure['ladder_ohm']:.3f} Ohm")
     if caps:
         Path(args.caps).write_text("".join(f"{node} {farads * 1e15:.3f}\n" for node, farads in caps.items()))
         print(f"fingers: node capacitances of {len(caps)} nodes in {args.caps}")
