@@ -59,6 +59,8 @@ CWCM vcm 0 30f
 CWGR gr 0 15f
 
 * unit branch per line
+* Each probe copies the gate of its line's far switch, which the extracted DAC
+* keeps behind the drawn line resistance (node GT7_far and so on).
 * A copy of the line drives a unit switch held at the bank level on both sides,
 * whose channel conductance gds, in series with one resistor unit, gives the
 * branch conductance in time. Charge pumped by the switch edges is left out, as
@@ -69,22 +71,22 @@ VBANK bank 0 {vbank}
 ECOPY gate 0 line 0 1
 XM bank gate bank 0 sg13_lv_nmos w=40u l=0.13u ng=16 ad=7.6p as=8.35p pd=46.08u ps=51.68u
 .ends probe
-XPT7 gt7 bank probe
-XPT6 gt6 bank probe
-XPT5 gt5 bank probe
-XPT4 gt4 bank probe
-XPT3 gt3 bank probe
-XPT2 gt2 bank probe
-XPT1 gt1 bank probe
-XPT0 gt0 bank probe
-XPX7 gx7 bank probe
-XPX6 gx6 bank probe
-XPX5 gx5 bank probe
-XPX4 gx4 bank probe
-XPX3 gx3 bank probe
-XPX2 gx2 bank probe
-XPX1 gx1 bank probe
-XPX0 gx0 bank probe
+XPT7 xdac.gt7_far bank probe
+XPT6 xdac.gt6_far bank probe
+XPT5 xdac.gt5_far bank probe
+XPT4 xdac.gt4_far bank probe
+XPT3 xdac.gt3_far bank probe
+XPT2 xdac.gt2_far bank probe
+XPT1 xdac.gt1_far bank probe
+XPT0 xdac.gt0_far bank probe
+XPX7 xdac.gx7_far bank probe
+XPX6 xdac.gx6_far bank probe
+XPX5 xdac.gx5_far bank probe
+XPX4 xdac.gx4_far bank probe
+XPX3 xdac.gx3_far bank probe
+XPX2 xdac.gx2_far bank probe
+XPX1 xdac.gx1_far bank probe
+XPX0 xdac.gx0_far bank probe
 
 * one resistor unit at the corner
 VUNIT unit 0 0.1
@@ -94,6 +96,9 @@ XRUNIT unit 0 0 rppd w=1u l=37.07u b=0
 set num_threads=1
 save v(vdda) i(vdda) v(gr) v(outp) v(outn) v(gt7) v(gt6) v(gt5) v(gt4) v(gt3) v(gt2) v(gt1) v(gt0)
 + v(gx7) v(gx6) v(gx5) v(gx4) v(gx3) v(gx2) v(gx1) v(gx0)
++ v(xdac.gt7_far) v(xdac.gt6_far) v(xdac.gt5_far) v(xdac.gt4_far) v(xdac.gt3_far) v(xdac.gt2_far)
++ v(xdac.gt1_far) v(xdac.gt0_far) v(xdac.gx7_far) v(xdac.gx6_far) v(xdac.gx5_far) v(xdac.gx4_far)
++ v(xdac.gx3_far) v(xdac.gx2_far) v(xdac.gx1_far) v(xdac.gx0_far)
 + i(vunit) @n.xpt7.xm.nsg13_lv_nmos[gds] @n.xpt6.xm.nsg13_lv_nmos[gds] @n.xpt5.xm.nsg13_lv_nmos[gds]
 + @n.xpt4.xm.nsg13_lv_nmos[gds] @n.xpt3.xm.nsg13_lv_nmos[gds] @n.xpt2.xm.nsg13_lv_nmos[gds]
 + @n.xpt1.xm.nsg13_lv_nmos[gds] @n.xpt0.xm.nsg13_lv_nmos[gds] @n.xpx7.xm.nsg13_lv_nmos[gds]
@@ -120,7 +125,7 @@ else
   let runit = 1e4
 end
 
-* time each line on tap 1, 8 to 10 ns, into drivers_lines.txt
+* time each line at its far switch on tap 1, 8 to 10 ns, into drivers_lines.txt
 echo "line ontime_ps rise_ps fall_ps" > drivers_lines.txt
 foreach line t7 t6 t5 t4 t3 t2 t1 t0 x7 x6 x5 x4 x3 x2 x1 x0
   let switch = @n.xp{$line}.xm.nsg13_lv_nmos[gds]
@@ -131,8 +136,8 @@ foreach line t7 t6 t5 t4 t3 t2 t1 t0 x7 x6 x5 x4 x3 x2 x1 x0
   let tf = -1
   meas tran charge integ branch from=7.5n to=11.5n
   meas tran gon avg branch from=8.8n to=9.2n
-  meas tran tr trig v(g$line) val=$&low rise=2 targ v(g$line) val=$&high rise=2
-  meas tran tf trig v(g$line) val=$&high fall=2 targ v(g$line) val=$&low fall=2
+  meas tran tr trig v(xdac.g{$line}_far) val=$&low rise=2 targ v(xdac.g{$line}_far) val=$&high rise=2
+  meas tran tf trig v(xdac.g{$line}_far) val=$&high fall=2 targ v(xdac.g{$line}_far) val=$&low fall=2
   if (gon > 1e-6) & (tr > 0) & (tf > 0) & (charge > 0)
     let ontime = 1e12*charge/gon
     let rise = 1e12*tr
