@@ -69,9 +69,12 @@ proc column_x {index} {
 
 # Rows, top to bottom
 # The cross links of the series strings run on Metal3 tracks between the top
-# heads and the input bands, and on Metal4 tracks over the bodies.
+# heads and the input bands, and on Metal4 tracks over the bodies. Each link
+# is a string's inner node, so the tracks keep 1.6 um apart: at 0.4 um the
+# coupling between them gave those nodes 28 to 56 fF, at 1.6 um 12 to 34 fF,
+# against 1 fF for the other inner nodes.
 set track_base [expr {$head_y + 0.9}]
-set track_pitch 0.8
+set track_pitch 2.0
 set inn_band [list [expr {$track_base + 5 * $track_pitch + 1.0}] [expr {$track_base + 5 * $track_pitch + 7.0}]]
 set inp_band [list [expr {[lindex $inn_band 1] + 2.0}] [expr {[lindex $inn_band 1] + 8.0}]]
 set upper_top [expr {-$ring_y - 1.4}]
@@ -304,7 +307,7 @@ foreach net $link_nets {
 # Metal2 to its own Metal3 track. A bottom link steps right of the head, clear
 # of the branch strap, and rises on Metal3 to a Metal4 track over the bodies.
 set top_track 0
-set bottom_track [llength $link_nets]
+set bottom_track [expr {[llength $link_nets] + 2}]
 foreach link $cross_links {
     lassign $link name at_top x1 x2
     set xa [expr {min($x1, $x2)}]
@@ -319,7 +322,7 @@ foreach link $cross_links {
         paint_rect metal3 [expr {$xa - 0.3}] [expr {$track_y - 0.2}] [expr {$xb + 0.3}] [expr {$track_y + 0.2}]
     } else {
         set track_y [expr {-$head_y + 0.7 + $bottom_track * 0.8}]
-        incr bottom_track
+        incr bottom_track 3
         foreach x [list $xa $xb] {
             paint_rect metal2 [expr {$x - 0.43}] [expr {-$head_y - 0.185}] [expr {$x + 0.95}] [expr {-$head_y + 0.185}]
             paint_rect via2 [expr {$x + 0.5}] [expr {-$head_y - 0.15}] [expr {$x + 0.85}] [expr {-$head_y + 0.15}]
