@@ -273,3 +273,191 @@ and are covered by the routed flow, the sequencer bench and reset test, and the 
      - ``.ci/run`` runs every configuration in ``signoff/`` and prints its wall and CPU
        time.
      - ``.ci/run``.
+
+Findings on the second release
+------------------------------
+
+The release with the drawn DAC core, the model and the routed sequencer was reviewed after
+it landed: CI was rerun on a clean clone, its netlists, layout script, extraction,
+measurement code, tap tool, model and RTL were read, and a few short runs were made with
+the gate-line resistance, the decoupling channels in segments, the parasitics and Liberty
+varied, and the stop-band tones moved. Every finding is repaired except where the table
+says so. D2 to D5 and D14 are repaired in part here and in full by calibrated operation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The gate lines were 0.6 um Metal2 fed from the left edge of the core, and their
+       resistance was never simulated. With a ladder of the drawn resistance the on-time
+       spread at slow_cold was 8.1 ps against the 8 ps row.
+     - serious
+     - @D1_FIX@
+     - Bench ``drivers`` at every corner, probing the far switch of each line through its
+       drawn resistance (rows ``drivers_ontime``, ``drivers_edges``); bench ``kernel``
+       (refitted kernel).
+   * - D2
+     - The tables were tuned to the three measured tones. At 88.5 MHz the 6 MHz table gave
+       36.3 dB at tt and 35.3 dB at fast_hot on transistors.
+     - serious
+     - The tap tool finds the 6 MHz table's least attenuation over 25 to 125 MHz with the
+       tt kernel when it builds the table, and the stop-band bench adds a tone there,
+       printed as its own figure. The tables are redesigned over the whole band in
+       calibrated operation (not built yet).
+     - Bench ``stopband`` at every corner (project row ``stopband_wholeband``);
+       ``tests/test_taps.py`` (a peak between grid points, unequal peaks in both orders).
+   * - D3
+     - The agreement row compares the worst tones of model and transistors, which can be
+       different tones.
+     - serious
+     - Not built yet: the tone-by-tone gap belongs to calibrated operation.
+     - Open, listed in ``signoff/pending``.
+   * - D4
+     - The tool picks codes as if every branch node had settled to the input.
+     - serious
+     - Not built yet: codes chosen on the full forward model belong to calibrated
+       operation.
+     - Open, listed in ``signoff/pending``.
+   * - D5
+     - The image stretch row misses through the code choice, the RC design factor and the
+       RC spread, not through the prototype.
+     - serious
+     - Not built yet: calibration with the bank and per-bin design.
+     - Open, listed in ``signoff/pending``.
+   * - D6
+     - VCM's 48 pF decoupling had channels of L = 10 um, slower than the 1 ns reset. With
+       the channels in segments the reset residual at slow_cold was 1.89 % (row 2 %).
+     - serious
+     - Four PMOS of L = 1 um hold the same 48 pF. A generated copy of the cell splits
+       every decoupling channel into three segments.
+     - Benches ``cmgen_kick`` and ``cmgen_kick_segmented`` at every corner (rows
+       ``bank_reset_residual``, ``vcm_recovery`` and their segmented twins); bench
+       ``cmgen``; ``tests/test_channels.py``.
+   * - D7
+     - The drawn core was not ready to integrate: no fill marking, VSS on thin Metal1 with
+       one pin, every pin on the left edge.
+     - serious
+     - @D7_FIX@
+     - ``signoff/sf_dac.toml`` (DRC, LVS); the datasheet's integration notes.
+   * - D8
+     - The sequencer bench ran one frame per load, so VALID dropped on every second frame
+       passed.
+     - minor
+     - @D8_FIX@
+     - Bench ``sequencer_tb``; @D8_TEST@.
+   * - D9
+     - Sequencer power counted the flops' clock-pin energy twice.
+     - minor
+     - @D9_FIX@
+     - Bench ``power``; ``tests/test_power.py`` (one flop of known energy).
+   * - D10
+     - The slack used the routed parasitics at nominal at both corners. Scaled as sign-off
+       scales them, the worst setup was +0.0045 ns.
+     - minor
+     - @D10_FIX@
+     - Bench ``flow`` (row ``sequencer_slack``).
+   * - D11
+     - HOLD rose for 31 slots right after reset, with no frame before it.
+     - minor
+     - @D11_FIX@
+     - Bench ``sequencer_tb`` (reset test and bench around the model).
+   * - D12
+     - The series strings were not common-centroid. A gradient of 1 % per 100 um gave
+       +0.08 and +0.11 LSB of major-carry DNL on the P and N side.
+     - minor
+     - @D12_FIX@
+     - Bench ``dnl``; @D12_TEST@.
+   * - D13
+     - The datasheet claimed four dummy columns at each end.
+     - minor
+     - The datasheet says what the script draws.
+     - The datasheet's section on the drawn core.
+   * - D14
+     - image_model measured centre over image only, so a table built for the wrong centre
+       could score higher.
+     - minor
+     - Not built yet: each bin's centre gain against the tool's prediction belongs to
+       calibrated operation.
+     - Open, listed in ``signoff/pending``.
+   * - D15
+     - ``tools/frames.py`` never checked for an operating point that fell back to a
+       transient one.
+     - minor
+     - The frame measurement fails a run whose log shows a transient operating point.
+     - ``tests/test_frames.py``; benches ``function``, ``stopband``, ``image``.
+   * - D16
+     - The post scripts called bare ``python3``, so ``signoff sim`` failed without the
+       virtual environment on the path.
+     - minor
+     - Every post script and command bench calls ``.venv/bin/python``, which ``make``
+       builds, and ``.ci/run`` no longer puts the environment on the path.
+     - ``.ci/run`` from a clean clone.
+   * - D17
+     - The kernel bench loaded the bank with neither the follower nor the sampler.
+     - minor
+     - The kernel bench instantiates sf_top and the next-stage sampler, and the model's
+       kernel frames carry the same load. The kernel and the model parameters were
+       refitted.
+     - Bench ``kernel`` at every corner (rows ``kernel_alpha``, ``kernel_frames``,
+       ``kernel_floor``).
+   * - D18
+     - Switch headroom is thin: the unit switch reached 3.33 % of R_u at the crossed corner
+       ss with fast passives, and the crossed-corner record predated the sequencer's repair.
+     - minor
+     - @D18_FIX@
+     - ``make crossed``, recorded in ``doc/crossed_corners.rst``.
+
+Findings on the calibrated operation plan
+-----------------------------------------
+
+The plan for calibrated operation was reviewed before it was built, from the specification
+and the plan, with the tap tool's forward model and the measured kernels. Calibrated
+operation is not built yet, so none of these is covered; each stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - E1
+     - Two taps of code 255 at taps 30 and 31 do not read alpha as 2 - B/A: the turn-off
+       gain and the branch memory bias the reading by 0.02 to 0.03.
+     - serious
+     - Taps 60 ns apart (taps 16 and 31), an all-zero frame after every change, and the
+       ratio converted to RC through the corner's forward model.
+     - Not built yet.
+   * - E2
+     - Rounding the bank code alone uses the whole 3 % budget.
+     - serious
+     - Three versions of each table at RC offsets of -2, 0 and +2 %, the calibration
+       picking the bank code and then the version.
+     - Not built yet.
+   * - E3
+     - A small calibration input makes the bank code random.
+     - serious
+     - Full-scale input, averaging to 0.5 % of RC, rejection of a weak reading with a
+       fall-back, and a model test with injected noise.
+     - Not built yet.
+   * - E4
+     - A 0.25 MHz grid over the whole band on the model in CI would take CI to about 181
+       CPU minutes.
+     - serious
+     - CI judges a whole band on a grid of at most 2 MHz refined near its worst point; the
+       dense sweep is a recorded make target.
+     - Not built yet.
+   * - E5
+     - A row on the calibration reading lets RC drift further than the reading shows.
+     - serious
+     - The row holds the RC that the frames imply within 3 % of the design RC.
+     - Not built yet.
