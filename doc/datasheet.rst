@@ -222,14 +222,66 @@ simulates its extraction (capacitance only, with parallel fingers merged by
 
 .. image:: img/sf_dac_layout.png
 
-The array has 98 columns at 3.5 um: the 90 resistor units (1.0 x 37.07 um) and four dummy
+The array has 94 columns at 3.5 um: the 90 resistor units (1.0 x 37.07 um) and two dummy
 columns at each end, tied to VSS. Each column carries its unit and, below it, one switch to
 OUTP and one to OUTN. The units of bits 4 to 7 alternate between P and N and are mirrored
 about the centre of the array, and every unit has the same wire to its own switch. Each
-series string's units are adjacent, with bit 0 on the left of the parallel block and bits 1
-to 3 on its right, so the series bits are not centred on the array. They carry 15 of the
-255 LSB, so a linear gradient across the array moves them little. The through and cross
-switch of a series bit is one device each, so they cannot be interleaved.
+series string is split into two halves of adjacent units at mirrored columns on either side
+of the parallel block, with bit 0 innermost and bit 3 outermost, so the centroid of every bit
+lies on the centre of the array. Bit 4 has one unit per side and sits half a column off it.
+The two halves of a string meet on a cross link between their inner ends. Under a linear
+gradient of 1 % per 100 um the major-carry DNL is -0.002 LSB on the P side and +0.003 LSB on
+the N side (``tools/gradient.py`` on the drawn columns, run by ``make layout``), against
++0.079 and +0.107 LSB with each string drawn whole. The through and cross switch of a series
+bit is one device each, so they cannot be interleaved.
+
+The 16 gate lines run between the switch rows, grouped GT7 to GT0 and then GX7 to GX0. Each is
+fed at the centroid of its own switches by a via stack to its Metal5 pin and ends at its
+outermost switch. Bits 7 and 6 run on Metal2 and Metal4, the others on 0.6 um Metal2. The
+layout build writes each line's drawn resistance into the extracted netlist as one resistor
+ahead of the line's switch gates (``tools/gatelines.py``, called by ``tools/fingers.py``),
+sized so that it gives the Elmore delay of the far switch at typical sheet resistance, so
+every bench that simulates the extracted core sees it. The drivers bench times each line at
+its far switch.
+
+VSS is a substrate tap along the bottom edge under a 3.8 um strap on Metal2 to Metal5 (about
+1.9 Ohm end to end, hand estimate), which joins the Metal1 ring bars that tie every unit's
+guard ring. It has a pin at each end.
+
+The core is excluded from chip fill. NoMetFiller covers the whole core, and Activ.nofill and
+GatPoly.nofill cover everything outside its devices, because fill among the units and
+switches would couple unequally to the resistor bodies, branch nodes and gate lines. The
+core's own densities are below the kit's minima (Activ 13.8 %, GatPoly 1.5 %, Metal1
+10.2 %, Metal2 13.5 %, Metal3 11.2 %, Metal4 33.1 %, Metal5 30.6 %, TopMetal1 27.0 %). The
+kit's density rules apply over the chip and per 800 x 800 um window, and the core's
+0.036 mm2 is about 5 % of one window, so you must reach the densities with the fill around
+the core.
+
+.. list-table:: Pins of the drawn core (um from its lower-left corner)
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Position
+   * - INP, INN
+     - Metal4 bus with Metal5 and TopMetal1, full width
+     - label at the left end, y 105.4 and 97.4
+   * - OUTP, OUTN
+     - Metal4 bus with Metal5 and TopMetal1, full width
+     - label at the left end, y 38.5 and 10.9
+   * - GT7 to GT0
+     - Metal5
+     - x 164.5 (GT7 to GT4), 163.15, 161.0, 157.5, 150.5; y 32.9, 31.3, 30.2, 29.2, 28.2,
+       27.2, 26.2, 25.2
+   * - GX7 to GX0
+     - Metal5
+     - x as the GT pins; y 23.7, 22.1, 21.0, 20.0, 19.0, 18.0, 17.0, 16.0
+   * - VSS
+     - Metal5
+     - two pins, x 1.5 and 327.5, y 1.9
+
+The eight gate pins of each path stack at a 1 um pitch on Metal5 near the centre of the
+core, so the drivers must reach them from above; that route is not drawn.
 
 .. list-table:: Drawn core
    :header-rows: 1
@@ -237,23 +289,24 @@ switch of a series bit is one device each, so they cannot be interleaved.
    * - Figure
      - Value
    * - Size
-     - 343 x 86 um
+     - 329 x 108 um
    * - DRC (kit deck) and LVS
      - no violation, match
    * - Wiring capacitance, bit 7 branch node, P and N
-     - 217, 226 fF
+     - 224, 234 fF
    * - Wiring capacitance, OUTP and OUTN
-     - 466, 459 fF
+     - 464, 450 fF
    * - Input and output bus resistance to the array centre (hand estimate)
      - 0.37 and 0.25 Ohm, 0.061 % and 0.042 % of a full-scale branch
-   * - Gate line resistance to the array centre (hand estimate, not simulated)
-     - 25 Ohm
+   * - Gate-line resistance to the far switch (from the drawing, simulated)
+     - 1.4 Ohm (bit 7) to 23 Ohm (bit 3), at most 0.9 ps of delay
 
-Extraction is capacitance only, so the bus and gate-line resistances above are estimates
-from the drawing and no bench simulates them. The extraction is not symmetric between the
-two sides (OUTP carries 7 fF more than OUTN and INN 10 fF more than INP), and the gate lines
-couple unequally to OUTP and OUTN. The held sample of an untoned frame therefore carries an
-offset of several LSB, which every frame measurement removes with its untoned frame.
+Extraction is capacitance only, so the bus resistances above are hand estimates that no
+bench simulates, and the gate-line resistors are computed from the drawing at typical sheet
+resistance at every corner. The extraction is not symmetric between the two sides (OUTP
+carries 14 fF more than OUTN and INP 8 fF more than INN), and the gate lines couple unequally to OUTP and OUTN. The held
+sample of an untoned frame therefore carries an offset of several LSB, which every frame
+measurement removes with its untoned frame.
 
 Real-number model
 -----------------
@@ -373,9 +426,9 @@ Limitations
 
 Only the DAC core and the sequencer are laid out. The drivers, the bank, the common-mode
 generator and the follower are simulated from their schematics with estimated wire loads.
-Extraction is capacitance only, so the bus and gate-line resistances of the drawn core are
-hand estimates (see Drawn DAC core) that no bench simulates. The sequencer's parasitics are
-the flow's single nominal set, used at both timing corners.
+Extraction is capacitance only, so the bus resistances of the drawn core are hand estimates
+that no bench simulates, and its gate-line resistances are computed from the drawing (see
+Drawn DAC core).
 
 The sequencer's worst slack is small: +0.032 ns (setup at the slow corner).
 

@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was built, with its cause and the fix
-that was made. Figures are from schematic simulations at the corner named.
+Each entry is a failure met while the circuit was built or repaired, with its cause and the
+fix that was made. Figures are from schematic simulations at the corner named, with the DAC
+core extracted where it was drawn.
 
 DAC
 ---
@@ -79,6 +80,28 @@ Finger count of the extraction
    unit switches become one device, so they share one mismatch draw. Their Ron is under
    3 % of R, so the DNL hardly depends on it.
 
+Fill marks of the drawn core
+   The kit's Activ and GatPoly no-fill layers broke LVS, because Magic reads every such
+   mark as an obstruction that replaces the layer under it. Metal fill is now excluded with
+   NoMetFiller over the whole core, and the Activ and GatPoly marks cover the core except
+   its device layers grown by 0.4 um, which the filler's own spacing excludes anyway.
+
+Gate-line crosstalk
+   With the GT and GX lines interleaved, the quiet lines GX3 to GX1 rose by 0.14 V at
+   fast_hot while the GT lines switched. The lines are grouped, GT7 to GT0 then GX7 to GX0,
+   so a switching through line sits beside a quiet cross line only where GT0 meets GX7.
+
+VSS strap beside OUTN
+   The first upper-metal VSS strap ran 0.7 um from the OUTN bus and added 35 fF to OUTN
+   alone. It now keeps 2.7 um away.
+
+Cross links of the split strings
+   With each series string split into halves on either side of the parallel block, the
+   link between the halves ran on tracks 0.4 um apart, and the inner string nodes carried
+   28 to 56 fF. At 1.6 um apart they carry 12 to 34 fF, which still gives those nodes time
+   constants of 0.2 to 0.6 ns with the string's units. The slot kernel and the model's
+   parameters were refitted on the new extraction.
+
 Drivers
 -------
 
@@ -97,6 +120,13 @@ Trims at one corner
 Junction areas in the bench
    Junction areas written as ``{w*0.34}`` without a unit made every junction 10^6 times
    too large. They are now given in square metres.
+
+Retrim for the redrawn gate lines
+   Scaling every line's last stage by the ratio of its new load to the first cut's widened
+   the slow_cold spreads to 23 ps of on-time and 37 ps of edges, because the lines now
+   carry much less wire than the old ones. The last-stage N and P of each line were then
+   trimmed from their measured sensitivities instead, with the NANDs unchanged. GT3 and GX3
+   respond weakly to their last stage and stay the slowest edges.
 
 Hold bank and common mode
 -------------------------
@@ -149,6 +179,32 @@ Loop-gain bench
    The replica resistor's AC source sat on the wrong terminal, which made the injection
    resistor negative and showed -8 dB of loop gain. It was moved.
 
+Decoupling channel length
+   VCM's 48 pF was 20 PMOS of L = 10 um. Their channel RC (about 2.5 ns at tt) is longer
+   than the 1 ns reset, but the kit simulates a MOS quasi-statically, so every bench
+   credited the whole 48 pF at once. With each channel split into 10 segments the reset
+   residual at slow_cold rose from 1.41 % to 1.85 % and the VCM kick at fast_hot from 29.3
+   to 53.9 mV. An AC check of one device in segments at slow_cold kept 96 % of its
+   low-frequency capacitance at 1 GHz with L = 1 um, 70 % with 2 um and 28 % with 10 um,
+   and the reset kick arrives within a few hundred ps, so the decoupling is now four PMOS of
+   L = 1 um with the same 48 pF. Split into three segments it gives 1.43 % and 29.0 mV
+   (bench ``cmgen_kick_segmented``). 60 pF lowered the residual to 1.375 % but stretched the
+   recovery at fast_hot to 96 ns, so 48 pF was kept.
+
+Segments near the minimum length
+   Channel segments near the kit's 0.13 um minimum length carry a pocket implant and
+   overlap terms at every segment, so six segments of a 1 um channel hold 4.5 % less
+   low-frequency capacitance than the device itself. The segmented residual at slow_cold
+   therefore creeps with the segment count (1.424, 1.430, 1.436 and 1.451 % for 2, 3, 4 and
+   6 segments) instead of settling. The copy is pessimistic, and the bench uses three
+   segments.
+
+Kernel frames without the next stage
+   The kernel bench and the model's kernel frames loaded the bank with neither the
+   follower nor the sampler, about 60 fF per side. With that load the committed kernel
+   missed its rows at tt (1.15 LSB largest single-tap error, 1.09 LSB RMS), and the kernel
+   and the model's parameters were refitted.
+
 Sequencer and benches
 ---------------------
 
@@ -177,6 +233,15 @@ Noise time constant
    The noise bench took the bank time constant from the imaginary part of 1/H, which
    has the opposite sign on the cross path, and rejected the first positive tap. It
    now takes the ratio of imaginary to real part, which holds for either sign.
+
+Stop-band judged at three tones
+   The tap tool kept the window that maximised the worst of 25, 60 and 110 MHz, and the
+   stop-band bench measured only those tones, so the 6 MHz table met 45 dB there while the
+   tool put its response 37.1 dB down near 88.5 MHz at tt. A run at tt with a tone at
+   88.59 MHz read 36.4 dB on transistors against 45.4 dB at the three tones. The tool now
+   finds the table's least attenuation over 25 to 125 MHz with the tt kernel when it builds
+   the table (a 0.25 MHz grid refined to 0.01 MHz around its worst point), and the
+   stop-band bench adds a tone there with a project row of its own.
 
 CPU time of the whole scanner
    With reltol 1e-4 and gear integration one frame took 150 CPU seconds (the function
