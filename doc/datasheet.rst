@@ -304,9 +304,9 @@ core, so the drivers must reach them from above; that route is not drawn.
 Extraction is capacitance only, so the bus resistances above are hand estimates that no
 bench simulates, and the gate-line resistors are computed from the drawing at typical sheet
 resistance at every corner. The extraction is not symmetric between the two sides (OUTP
-carries 14 fF more than OUTN and INP 8 fF more than INN), and the gate lines couple unequally to OUTP and OUTN. The held
-sample of an untoned frame therefore carries an offset of several LSB, which every frame
-measurement removes with its untoned frame.
+carries 14 fF more than OUTN and INP 8 fF more than INN), and the gate lines couple
+unequally to OUTP and OUTN. The held sample of an untoned frame therefore carries an offset
+of several LSB, which every frame measurement removes with its untoned frame.
 
 Real-number model
 -----------------
