@@ -177,3 +177,79 @@ def test_main_without_run_folder_fails(monkeypatch):
     print("flow: no SIGNOFF_DIR")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert flow.main() == 1
+
+
+SPEF = """\
+*SPEF "ieee 1481-1999"
+*DESIGN "sf_sequencer"
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 clk
+*2 net7
+
+*D_NET *2 0.0025
+
+*CONN
+*I *10:Q O *L 0.0015
+*I *11:D I *L 0.0016
+
+*CAP
+1 *10:Q 0.001
+2 *2:1 *1:3 0.0005
+3 *11:D 1e-03
+
+*RES
+1 *10:Q *2:1 12.5
+2 *2:1 *11:D 7.25
+
+*END
+"""
+
+
+def _spef_values(text, section):
+    values = []
+    for line in text.split(f"\n{section}\n", 1)[1].splitlines():
+        if line.startswith("*"):
+            break
+        if line.strip():
+            values.append(float(line.split()[-1]))
+    return values
+
+
+def test_spef_capacitance_is_scaled():
+    print("flow: routed capacitance of a known SPEF times 1.12, resistance and pin loads kept")
+    text, scaled = flow.scale_spef(SPEF, 1.12)
+    assert scaled == 3
+    assert _spef_values(text, "*CAP") == pytest.approx([0.00112, 0.00056, 0.00112])
+    assert _spef_values(text, "*RES") == [12.5, 7.25]
+    assert "*D_NET *2 0.0028\n" in text
+    assert "*I *10:Q O *L 0.0015" in text
+
+
+def test_corners_scale_their_own_way(tmp_path):
+    print("flow: slow copy scaled up, fast copy scaled down")
+    spef = tmp_path / "6_final.spef"
+    spef.write_text(SPEF)
+    slow = flow.corner_spef(spef, "slow", tmp_path).read_text()
+    fast = flow.corner_spef(spef, "fast", tmp_path).read_text()
+    assert _spef_values(slow, "*CAP")[0] == pytest.approx(0.00112)
+    assert _spef_values(fast, "*CAP")[0] == pytest.approx(0.00088)
+    assert spef.read_text() == SPEF
+
+
+@pytest.mark.parametrize("broken, factor", [
+    (SPEF.replace("2 *2:1 *1:3 0.0005", "2 *2:1 *1:3 0.0004:0.0005:0.0006"), 1.12),
+    (SPEF.replace("3 *11:D 1e-03", "3 *11:D"), 1.12),
+    (SPEF.replace("*D_NET *2 0.0025", "*D_NET *2"), 1.12),
+    (SPEF.replace("*D_NET", "*R_NET"), 1.12),
+    (SPEF.split("*D_NET")[0], 1.12),
+    (SPEF, 11.2),
+    ("", 0.88),
+])
+def test_garbled_spef_fails(broken, factor):
+    print("flow: SPEF with an unreadable capacitor, no nets or a wrong scale")
+    with pytest.raises(flow.FlowError):
+        flow.scale_spef(broken, factor)

@@ -21,6 +21,11 @@ CORNERS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
+# Routed capacitance at each corner, as sign-off scales the kit's nominal extraction
+CAP_SCALE = {
+    "slow": 1.12,
+    "fast": 0.88,
+}
 CHECKS = ("setup", "hold")
 # OpenSTA reports a slack of 1e30 where no path is constrained.
 SLACK_BOUND_NS = 1e3
@@ -121,6 +126,58 @@ def parse_route(log_text, report_text):
     if reported != last:
         raise FlowError(f"detailed routing: the log ends with {last} violations, the report lists {reported}")
     return last
+
+
+# Parasitics
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def _scaled(value, factor, line_number):
+    if not re.fullmatch(NUMBER, value):
+        raise FlowError(f"spef line {line_number}: cannot read the capacitance '{value}'")
+    return f"{float(value) * factor:.6g}"
+
+
+def scale_spef(text, factor):
+    """The SPEF with every net's total, ground and coupling capacitance times factor, and how many were scaled."""
+    if not (0.5 < factor < 2):
+        raise FlowError(f"spef: scale {factor:g} is no corner's")
+    lines = text.splitlines()
+    section = None
+    scaled = 0
+    nets = 0
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0].startswith("//"):
+            continue
+        if fields[0].startswith("*"):
+            section = fields[0]
+            if section == "*D_NET":
+                if len(fields) != 3:
+                    raise FlowError(f"spef line {index + 1}: cannot read the net '{line.strip()}'")
+                lines[index] = f"{fields[0]} {fields[1]} {_scaled(fields[2], factor, index + 1)}"
+                nets += 1
+            elif section == "*R_NET":
+                raise FlowError(f"spef line {index + 1}: reduced nets are not scaled")
+            continue
+        if section == "*CAP":
+            if len(fields) not in (3, 4) or not fields[0].isdigit():
+                raise FlowError(f"spef line {index + 1}: cannot read the capacitor '{line.strip()}'")
+            lines[index] = " ".join(fields[:-1] + [_scaled(fields[-1], factor, index + 1)])
+            scaled += 1
+    if nets == 0 or scaled == 0:
+        raise FlowError("spef: no net capacitance to scale")
+    return "\n".join(lines) + "\n", scaled
+
+
+def corner_spef(spef, corner, folder):
+    """A copy of the routed SPEF with the corner's capacitance scale."""
+    text, scaled = scale_spef(spef.read_text(errors="replace"), CAP_SCALE[corner])
+    copy = folder / f"6_final_{corner}.spef"
+    copy.write_text(text)
+    print(f"flow: {scaled} capacitances scaled by {CAP_SCALE[corner]:g} for the {corner} corner", flush=True)
+    return copy
 
 
 # Sessions
@@ -242,7 +299,8 @@ def measure(folder, work=FLOW_WORK):
 
     slacks = {}
     for corner in CORNERS:
-        text = run_session(timing_script(corner, kit_liberty(corner), odb, spef), folder, f"timing_{corner}")
+        scaled = corner_spef(spef, corner, folder)
+        text = run_session(timing_script(corner, kit_liberty(corner), odb, scaled), folder, f"timing_{corner}")
         for check, slack in parse_timing(text, corner).items():
             slacks[(corner, check)] = slack
             print(f"flow: {check} slack at {corner} {slack:.4f} ns", flush=True)
