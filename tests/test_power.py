@@ -201,3 +201,147 @@ def test_missing_deck_figure_fails(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("ngspice done\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert power.main() == 1
+
+
+# Liberty copy without duplicate default internal-power groups
+
+LIBERTY = """\
+library (nokit) {
+  /* a comment with a brace { */
+  cell (one_flop) {
+    pin (CLK) {
+      direction : "input";
+      internal_power () {
+        when : "(D * Q)";
+        rise_power (scalar) { values ("1.0"); }
+        fall_power (scalar) { values ("2.0"); }
+      }
+      internal_power () {
+        when : "(!D * !Q)";
+        rise_power (scalar) { values ("3.0"); }
+        fall_power (scalar) { values ("4.0"); }
+      }
+      internal_power () {
+        rise_power (scalar) { values ("1.0"); }
+        fall_power (scalar) { values ("4.0"); }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      internal_power () {
+        when : "CLK";
+        rise_power (scalar) { values ("5.0"); }
+      }
+      internal_power () {
+        rise_power (scalar) { values ("6.0"); }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      internal_power () {
+        related_pin : "CLK";
+        when : "D";
+        rise_power (scalar) { values ("7.0"); }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (scalar) { values ("7.0"); }
+      }
+    }
+  }
+}
+"""
+
+
+def test_liberty_copy_drops_only_duplicate_defaults():
+    print("power: Liberty copy drops the clock pin's default group, keeps D's own and the output's")
+    text, removed = power.trim_liberty(LIBERTY)
+    assert removed == 1
+    assert 'values ("1.0")' in text and 'values ("4.0")' in text
+    assert text.count("internal_power ()") == LIBERTY.count("internal_power ()") - 1
+    assert 'values ("6.0")' in text
+    assert text.count('values ("7.0")') == 2
+    clock = text.split("pin (CLK)", 1)[1].split("pin (D)", 1)[0]
+    assert clock.count("internal_power ()") == 2
+    assert power.trim_liberty(text)[1] == 0
+
+
+@pytest.mark.parametrize("broken", [
+    LIBERTY.rsplit("}", 1)[0],
+    LIBERTY + "}\n",
+    LIBERTY.replace("pin (", "port ("),
+    "",
+])
+def test_garbled_liberty_fails(broken):
+    print("power: Liberty with unbalanced braces or no pin group")
+    with pytest.raises(power.PowerError):
+        power.trim_liberty(broken)
+
+
+def test_liberty_copy_without_duplicates_fails(tmp_path):
+    print("power: a Liberty with nothing to remove is not this kit's")
+    source = tmp_path / "nokit.lib"
+    source.write_text(power.trim_liberty(LIBERTY)[0])
+    with pytest.raises(power.PowerError, match="no duplicate"):
+        power.power_liberty(source, tmp_path)
+
+
+# One flop, its clock running at 500 MHz with D, RESET_B, Q and Q_N held, so that only the
+# clock pin's group "(!D * RESET_B * !Q * Q_N)" of sg13g2_dfrbp_1 applies: 0.0108187 pJ rising
+# and 0.0107149 pJ falling at a 0.0186 ns slew, in the kit's typical Liberty.
+FLOP_RISE_PJ = 0.0108187
+FLOP_FALL_PJ = 0.0107149
+FLOP_CLOCK_NS = 2.0
+FLOP_CYCLES = 100
+
+FLOP_NETLIST = """\
+module one_flop (clk, d, rst_n, q, q_n);
+  input clk, d, rst_n;
+  output q, q_n;
+  sg13g2_dfrbp_1 flop (.CLK(clk), .D(d), .RESET_B(rst_n), .Q(q), .Q_N(q_n));
+endmodule
+"""
+
+
+def flop_dump():
+    lines = ["$timescale 1ps $end", "$scope module bench $end", "$scope module dut $end"]
+    lines += [f"$var wire 1 {code} {name} $end" for code, name in zip("abcde", ("clk", "d", "rst_n", "q", "q_n"))]
+    lines += ["$upscope $end", "$upscope $end", "$enddefinitions $end", "#0", "$dumpvars",
+              "0a", "0b", "1c", "0d", "1e", "$end"]
+    half_ps = int(FLOP_CLOCK_NS * 500)
+    for edge in range(2 * FLOP_CYCLES):
+        lines += [f"#{(edge + 1) * half_ps}", "1a" if edge % 2 == 0 else "0a"]
+    lines.append(f"#{(2 * FLOP_CYCLES + 1) * half_ps}")
+    return "\n".join(lines) + "\n"
+
+
+def flop_internal_uw(tmp_path, liberty):
+    (tmp_path / "flop.v").write_text(FLOP_NETLIST)
+    (tmp_path / "flop.vcd").write_text(flop_dump())
+    (tmp_path / "flop.tcl").write_text(f"""\
+read_liberty {liberty}
+read_verilog flop.v
+link_design one_flop
+create_clock -name clk -period {FLOP_CLOCK_NS} [get_ports clk]
+set_clock_transition 0.0186 [get_clocks clk]
+read_vcd -scope bench/dut flop.vcd
+report_power -instances [get_cells flop] -digits 6
+""")
+    text = power.run([power.require("sta"), "-no_init", "-exit", "flop.tcl"], tmp_path, "flop.log")
+    rows = [line.split() for line in text.splitlines() if line.split()[-1:] == ["flop"]]
+    assert len(rows) == 1, text
+    return float(rows[0][0]) * 1e6
+
+
+def test_flop_clock_energy_is_counted_once(tmp_path):
+    print("power: one flop clocked at 500 MHz against its clock-pin energy in the Liberty tables")
+    kit = power.kit_file(power.LIBERTY)
+    text = kit.read_text(errors="replace")
+    assert f'"{FLOP_RISE_PJ}, ' in text and f'"{FLOP_FALL_PJ}, ' in text
+    expected_uw = (FLOP_RISE_PJ + FLOP_FALL_PJ) / FLOP_CLOCK_NS * 1e3
+    copy = power.power_liberty(kit, tmp_path)
+    trimmed_uw = flop_internal_uw(tmp_path, copy)
+    untrimmed_uw = flop_internal_uw(tmp_path, kit)
+    print(f"power: expected {expected_uw:.3f} uW, copy {trimmed_uw:.3f} uW, kit's Liberty {untrimmed_uw:.3f} uW")
+    assert trimmed_uw == pytest.approx(expected_uw, rel=0.02)
+    assert untrimmed_uw > 1.5 * expected_uw

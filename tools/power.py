@@ -68,6 +68,117 @@ def parse_figure(text, name):
     return numbers.pop()
 
 
+# Liberty copy for power
+
+LIBERTY_TOKEN = re.compile(r'/\*.*?\*/|"(?:\\.|[^"\\])*"|(\w+)\s*\(([^()]*)\)\s*\{|[{}]', re.S)
+
+
+def liberty_groups(text):
+    """Every group of a Liberty text as a dict: kind, name, start, body, end, parent and children."""
+    stack = []
+    top = []
+    for match in LIBERTY_TOKEN.finditer(text):
+        token = match.group(0)
+        if token.startswith(("/*", '"')):
+            continue
+        if token == "{":
+            raise PowerError(f"liberty: a brace without a group name at character {match.start()}")
+        if token == "}":
+            if not stack:
+                raise PowerError(f"liberty: an unmatched closing brace at character {match.start()}")
+            group = stack.pop()
+            group["end"] = match.end()
+            continue
+        group = {"kind": match.group(1), "name": match.group(2).strip().strip('"'), "start": match.start(),
+                 "body": match.end(), "end": None, "parent": stack[-1] if stack else None, "children": []}
+        (stack[-1]["children"] if stack else top).append(group)
+        stack.append(group)
+    if stack:
+        raise PowerError(f"liberty: the group {stack[-1]['kind']} ({stack[-1]['name']}) is never closed")
+    return top
+
+
+def _own_text(text, group):
+    """A group's attributes without its subgroups."""
+    parts = []
+    position = group["body"]
+    for child in group["children"]:
+        parts.append(text[position:child["start"]])
+        position = child["end"]
+    parts.append(text[position:group["end"] - 1])
+    return "".join(parts)
+
+
+def _attribute(text, group, name):
+    found = re.findall(rf"^\s*{name}\s*:\s*(.+?)\s*;", _own_text(text, group), flags=re.MULTILINE)
+    return found[0].strip('"') if found else None
+
+
+def _tables(text, group):
+    return {(child["kind"], re.sub(r"\s+", "", text[child["body"]:child["end"]])) for child in group["children"]}
+
+
+def _walk(groups):
+    for group in groups:
+        yield group
+        yield from _walk(group["children"])
+
+
+def duplicate_defaults(text):
+    """Default internal-power groups of input pins whose every table repeats one of the pin's conditional groups.
+
+    OpenSTA adds each input-pin group at its when-duty and a group without when
+    at a duty of 1, so such a default counts the pin's energy a second time.
+    Output pins are left as they are, because OpenSTA weights their groups
+    against each other.
+    """
+    pins = [group for group in _walk(liberty_groups(text)) if group["kind"] == "pin"]
+    if not pins:
+        raise PowerError("liberty: no pin group found")
+    found = []
+    for pin in pins:
+        if _attribute(text, pin, "direction") != "input":
+            continue
+        powers = [group for group in pin["children"] if group["kind"] == "internal_power"]
+        conditional = [group for group in powers if _attribute(text, group, "when") is not None]
+        for group in powers:
+            if _attribute(text, group, "when") is not None or not conditional:
+                continue
+            related = (_attribute(text, group, "related_pin"), _attribute(text, group, "related_pg_pin"))
+            tables = set()
+            for other in conditional:
+                if (_attribute(text, other, "related_pin"), _attribute(text, other, "related_pg_pin")) == related:
+                    tables |= _tables(text, other)
+            if _tables(text, group) and _tables(text, group) <= tables:
+                found.append(group)
+    return found
+
+
+def trim_liberty(text):
+    """The Liberty text without its duplicate default internal-power groups, and how many were removed."""
+    removed = duplicate_defaults(text)
+    parts = []
+    position = 0
+    for group in sorted(removed, key=lambda group: group["start"]):
+        parts.append(text[position:group["start"]])
+        position = group["end"]
+    parts.append(text[position:])
+    return "".join(parts), len(removed)
+
+
+def power_liberty(source, folder):
+    """Write the run's copy of the kit's Liberty for power and return its path."""
+    text, removed = trim_liberty(source.read_text(errors="replace"))
+    if removed == 0:
+        raise PowerError(f"liberty: {source.name} has no duplicate default internal-power group to remove, "
+                         "which this kit's Liberty is known to have")
+    copy = folder / f"power_{source.name}"
+    copy.write_text(f"/* {source} without {removed} duplicate default internal_power groups, "
+                    f"written by tools/power.py */\n" + text)
+    print(f"power: {copy.name} leaves out {removed} duplicate default internal-power groups", flush=True)
+    return copy
+
+
 # Activity and power checks
 
 def parse_annotation(text):
@@ -195,8 +306,9 @@ report_power -digits 6 > {report}
 
 def sequencer_power(folder, results=FLOW_RESULTS):
     netlist, spef = routed_design(results)
-    liberty = kit_file(LIBERTY)
+    source = kit_file(LIBERTY)
     dump = record_activity(folder, netlist)
+    liberty = power_liberty(source, folder)
     report = folder / "power.rpt"
     script = folder / "power.tcl"
     script.write_text(sta_script(liberty, netlist, spef, dump, report))
