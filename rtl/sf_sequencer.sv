@@ -19,28 +19,21 @@ module sf_sequencer (
     localparam int LAST_SLOT = 64;
     localparam int HOLD_SLOT = 63;
     localparam int HOLD_END_SLOT = 32;
+    localparam int LANES = 4;
+    localparam int LANE_BITS = 8 / LANES;
 
     logic [1:0] reset_sync;
     logic       reset_n;
     logic       reset_fall_n;
     logic [8:0] taps [TAPS];
     logic       shift_clk;
-    logic       stage_clk;
+    logic [LANES-1:0] stage_clk;
     logic       mark_clk;
     logic [6:0] slot;
     logic [6:0] next_slot;
     logic       stage_enable;
     logic       mark_enable;
-    logic [4:0] tap_index;
-    logic [1:0] leaf_select;
-    logic [1:0] branch_select;
-    logic       root_select;
-    (* keep *) logic [8:0] leaf_word [8];
-    (* keep *) logic [8:0] branch_word [2];
-    logic [8:0] chosen_word;
-    logic [7:0] staged_code;
-    logic       staged_to_th;
-    logic       staged_to_cr;
+    logic [4:0] next_index;
     logic       table_loaded;
     logic       frame_active;
     logic       frame_dirty;
@@ -108,57 +101,100 @@ module sf_sequencer (
     // Tap i+1 is staged on entering slot 2i+1 and tap 0 on entering the reset
     // slot, so the staging enable is set on entering slots 2i and 63. The marks
     // below only change on entering slots 0, 32, 63 and 64. Both enables follow
-    // the counter alone, and their reset values pass the first edge after reset.
+    // the counter alone. The staging enable leaves reset set, so that the first
+    // edge after reset stages tap 1 as in slot 0 of a frame. The mark enable
+    // leaves reset clear, so that the first edge after reset does not start
+    // HOLD's second half with no frame before it.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             stage_enable <= 1'b1;
-            mark_enable  <= 1'b1;
+            mark_enable  <= 1'b0;
         end else begin
             stage_enable <= (!next_slot[0] && next_slot <= 7'd60) || next_slot == HOLD_SLOT;
             mark_enable  <= next_slot == HOLD_END_SLOT - 1 || next_slot >= HOLD_SLOT - 1;
         end
     end
 
-    sf_clock_gate stage_gate (.clk(clk), .enable(stage_enable), .gclk(stage_clk));
     sf_clock_gate mark_gate (.clk(clk), .enable(mark_enable), .gclk(mark_clk));
 
     // Point the index at the tap after the one being staged
     //
-    // The index moves on the staging clock, so it launches from the same tree
-    // as the staging register. It is rebuilt from the counter at every staging
-    // edge: tap i+2 on entering slot 2i+1 and tap 1 on entering the reset slot.
-    always_ff @(posedge stage_clk or negedge reset_n) begin
-        if (!reset_n)                    tap_index <= 5'd1;
-        else if (next_slot == LAST_SLOT) tap_index <= 5'd1;
-        else                             tap_index <= next_slot[5:1] + 5'd2;
-    end
+    // The index is rebuilt from the counter at every staging edge: tap i+2 on
+    // entering slot 2i+1 and tap 1 on entering the reset slot.
+    assign next_index = next_slot == LAST_SLOT ? 5'd1 : next_slot[5:1] + 5'd2;
 
-    // Select through a tree with the fast index bits at its root
+    // Stage in lanes of two code bits each
     //
-    // Bit 0 of the index changes every tap and switches the root multiplexers
-    // only, while the leaves and their wide select nets follow bits 4 and 3.
-    // The levels are kept nets to hold synthesis to this order.
-    assign {leaf_select, branch_select, root_select} = tap_index;
+    // Each lane has its own clock gate, index, tree, staging register, sign
+    // flags and TH/CR bits, so that each select and flag net carries a quarter
+    // of the loads. The separate gates keep synthesis from merging the copies.
+    // Within a lane the index, staging register and TH/CR launch and capture
+    // on one clock tree.
+    for (genvar lane = 0; lane < LANES; lane++) begin : lanes
+        localparam int LOW = LANE_BITS * lane;
 
-    always_comb begin
-        for (int i = 0; i < 8; i++) leaf_word[i] = taps[{leaf_select, 3'(i)}];
-        for (int i = 0; i < 2; i++) branch_word[i] = leaf_word[{branch_select, 1'(i)}];
-        chosen_word = branch_word[root_select];
-    end
+        logic [LANE_BITS:0] lane_taps [TAPS];
+        logic [4:0] tap_index;
+        logic [1:0] leaf_select;
+        logic [1:0] branch_select;
+        logic       root_select;
+        (* keep *) logic [LANE_BITS:0] leaf_word [8];
+        (* keep *) logic [LANE_BITS:0] branch_word [2];
+        logic [LANE_BITS:0] chosen_word;
+        logic [LANE_BITS-1:0] staged_code;
+        logic       staged_to_th;
+        logic       staged_to_cr;
 
-    // Stage the chosen tap with its sign as one flag for each output
-    //
-    // Each flag drives only the eight gates of its own bus, which keeps the
-    // half-cycle path to TH/CR free of buffers.
-    always_ff @(posedge stage_clk or negedge reset_n) begin
-        if (!reset_n) begin
-            staged_code  <= '0;
-            staged_to_th <= 1'b1;
-            staged_to_cr <= 1'b0;
-        end else begin
-            staged_code  <= chosen_word[7:0];
-            staged_to_th <= !chosen_word[8];
-            staged_to_cr <= chosen_word[8];
+        sf_clock_gate stage_gate (.clk(clk), .enable(stage_enable), .gclk(stage_clk[lane]));
+
+        always_ff @(posedge stage_clk[lane] or negedge reset_n) begin
+            if (!reset_n) tap_index <= 5'd1;
+            else          tap_index <= next_index;
+        end
+
+        // Select through a tree with the fast index bits at its root
+        //
+        // Bit 0 of the index changes every tap and switches the root
+        // multiplexers only, while the leaves and their wide select nets follow
+        // bits 4 and 3. The levels are kept nets to hold synthesis to this order.
+        assign {leaf_select, branch_select, root_select} = tap_index;
+
+        for (genvar i = 0; i < TAPS; i++) begin : words
+            assign lane_taps[i] = {taps[i][8], taps[i][LOW +: LANE_BITS]};
+        end
+
+        always_comb begin
+            for (int i = 0; i < 8; i++) leaf_word[i] = lane_taps[{leaf_select, 3'(i)}];
+            for (int i = 0; i < 2; i++) branch_word[i] = leaf_word[{branch_select, 1'(i)}];
+            chosen_word = branch_word[root_select];
+        end
+
+        // Stage the chosen code bits with the sign as one flag for each output
+        always_ff @(posedge stage_clk[lane] or negedge reset_n) begin
+            if (!reset_n) begin
+                staged_code  <= '0;
+                staged_to_th <= 1'b1;
+                staged_to_cr <= 1'b0;
+            end else begin
+                staged_code  <= chosen_word[LANE_BITS-1:0];
+                staged_to_th <= !chosen_word[LANE_BITS];
+                staged_to_cr <= chosen_word[LANE_BITS];
+            end
+        end
+
+        // Load TH/CR on the falling edge of the lane's staging clock
+        //
+        // The staging clock pulses only on the rising edges that stage a word,
+        // so TH/CR take each new word half a clock later and never change while
+        // TAP is high.
+        always_ff @(negedge stage_clk[lane] or negedge reset_fall_n) begin
+            if (!reset_fall_n) begin
+                th_q[LOW +: LANE_BITS] <= '0;
+                cr_q[LOW +: LANE_BITS] <= '0;
+            end else begin
+                th_q[LOW +: LANE_BITS] <= staged_to_th ? staged_code : '0;
+                cr_q[LOW +: LANE_BITS] <= staged_to_cr ? staged_code : '0;
+            end
         end
     end
 
@@ -215,21 +251,6 @@ module sf_sequencer (
             if (next_slot == HOLD_SLOT) frame_good <= frame_clean;
             valid_mark  <= next_slot == HOLD_SLOT ? frame_clean : next_slot == LAST_SLOT && frame_good;
             valid_early <= next_slot < HOLD_END_SLOT && frame_good;
-        end
-    end
-
-    // Load TH/CR on the falling edge of the staging clock
-    //
-    // The staging clock pulses only on the rising edges that stage a word, so
-    // TH/CR take each new word half a clock later and never change while TAP
-    // is high.
-    always_ff @(negedge stage_clk or negedge reset_fall_n) begin
-        if (!reset_fall_n) begin
-            th_q <= '0;
-            cr_q <= '0;
-        end else begin
-            th_q <= staged_to_th ? staged_code : 8'd0;
-            cr_q <= staged_to_cr ? staged_code : 8'd0;
         end
     end
 

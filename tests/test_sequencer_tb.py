@@ -14,6 +14,14 @@ import taps  # noqa: E402
 
 SOURCES = list(sequencer_tb.MODEL_SOURCES) + [sequencer_tb.RESET_BENCH]
 POSITIONS = 6
+FRAMES_PER_LOAD = 3
+
+# Each planted bug, the log of the bench that must see it and the line that shows it
+PLANTED = {
+    "fault_logic_last_tap_unstaged.patch": ("model.log", "TH "),
+    "valid_every_second_frame.patch": ("model.log", "VALID 0, expected 1"),
+    "hold_at_reset.patch": ("reset.log", "HOLD rose 2 times after reset"),
+}
 
 
 def run_command(tmp_path, patch=None, positions=POSITIONS):
@@ -34,16 +42,25 @@ def test_clean_design_passes(tmp_path, capsys):
     assert code == 0
     assert found == {"failures": 0, "unknown_outputs": 0}
     assert sequencer_tb.counts((out / "model.log").read_text(), ("held_failures",)) == {"held_failures": 0}
-    assert f"{POSITIONS} held samples checked" in (out / "model.log").read_text()
+    assert f"{FRAMES_PER_LOAD * POSITIONS} held samples checked" in (out / "model.log").read_text()
 
 
-def test_planted_logic_fault_is_caught(tmp_path, capsys):
-    code, out = run_command(tmp_path, "fault_logic_last_tap_unstaged.patch")
+@pytest.mark.parametrize("patch", list(PLANTED))
+def test_planted_bug_is_caught(tmp_path, capsys, patch):
+    code, out = run_command(tmp_path, patch)
     found = printed_counts(capsys)
-    print(found)
+    print(patch, found)
+    log, shown = PLANTED[patch]
     assert code == 0
     assert found["failures"] > 0
-    assert "TH " in (out / "model.log").read_text()
+    assert shown in (out / log).read_text()
+
+
+def test_hold_from_reset_is_checked_by_the_model_bench(tmp_path, capsys):
+    code, out = run_command(tmp_path, "hold_at_reset.patch", positions=1)
+    print(printed_counts(capsys))
+    assert code == 0
+    assert "HOLD 1, expected 0" in (out / "model.log").read_text()
 
 
 def test_unreset_table_shows_unknown_outputs(tmp_path, capsys):
@@ -63,8 +80,9 @@ def test_index_lag_moves_the_held_samples(tmp_path, capsys):
     assert held["held_failures"] > 0
 
 
-def test_fault_patch_says_so():
-    assert (ROOT / "tests/cases/fault_logic_last_tap_unstaged.patch").read_text().startswith("Deliberate test bug:")
+@pytest.mark.parametrize("patch", list(PLANTED))
+def test_planted_bug_says_so(patch):
+    assert (ROOT / "tests/cases" / patch).read_text().startswith("Deliberate test bug:")
 
 
 def test_model_parameters_follow_the_kernel():

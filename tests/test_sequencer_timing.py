@@ -34,6 +34,8 @@ PLANTED = {
     "reset_one_slot_early.patch": "rst",
     "counter_skips_synchroniser.patch": "rst",
     "table_not_reset.patch": "unknown_outputs",
+    "valid_every_second_frame.patch": "valid",
+    "hold_at_reset.patch": "hold",
 }
 
 

@@ -13,6 +13,7 @@ module sequencer_model_tb;
     localparam int FAST_HALF_PS = 20;
     localparam int INPUT_STEP_PS = 10;
     localparam int TABLES = 2;
+    localparam int FRAMES_PER_LOAD = 3;
     localparam int MAX_TONES = 32;
     localparam int PRINT_LIMIT = 200;
     localparam real FULL_SCALE_V = 0.1;
@@ -125,7 +126,7 @@ module sequencer_model_tb;
     int          half;
     int          frame;
     bit          loaded;
-    bit          expect_tap, expect_rst, expect_hold, hold_known, expect_valid, valid_open;
+    bit          expect_tap, expect_rst, expect_hold, expect_valid, valid_open;
     logic [15:0] expect_bus;
     int          loaded_table = -1;
     int          frame_table;
@@ -170,7 +171,7 @@ module sequencer_model_tb;
         end
         if (tap !== expect_tap) fail($sformatf("TAP %b, expected %b", tap, expect_tap));
         if (rst !== expect_rst) fail($sformatf("RST %b, expected %b", rst, expect_rst));
-        if (hold_known && hold !== expect_hold) fail($sformatf("HOLD %b, expected %b", hold, expect_hold));
+        if (hold !== expect_hold) fail($sformatf("HOLD %b, expected %b", hold, expect_hold));
         if (!valid_open && valid !== expect_valid) fail($sformatf("VALID %b, expected %b", valid, expect_valid));
         if ({cr, th} !== expect_bus)
             fail($sformatf("TH %h CR %h, expected TH %h CR %h", th, cr, expect_bus[7:0], expect_bus[15:8]));
@@ -229,11 +230,12 @@ module sequencer_model_tb;
         if (slot_now != end_slot) fail($sformatf("load ended at slot %0d, meant %0d", slot_now, end_slot));
     endtask
 
-    // Run fast up to the last edge before a reset slot, then raise run and run one frame at speed up to its HOLD
+    // Run fast up to the last edge before a reset slot, then raise run and run frames back to back at speed
     //
-    // The clock is switched in the middle of a half-slot, so the half-slot
-    // under way keeps the length that it started with.
-    task automatic run_frame;
+    // Run falls after the last frame's HOLD, before the reset slot that would
+    // accept another. The clock is switched in the middle of a half-slot, so
+    // the half-slot under way keeps the length that it started with.
+    task automatic run_frames(input int count);
         int edges;
         edges = 0;
         do begin
@@ -242,7 +244,7 @@ module sequencer_model_tb;
         end while (!(half == 126 && !load && loaded && loaded_table >= 0) && edges < 3 * HALVES);
         run = 1'b1;
         half_ps = HALF_PS;
-        to_slot(63);
+        repeat (count) to_slot(63);
         @(negedge clk);
         #(HALF_PS * 7 / 10);
         run = 1'b0;
@@ -271,10 +273,10 @@ module sequencer_model_tb;
             tone = position % tones;
             tone_start_ps = $realtime;
             load_table(position % TABLES, position);
-            run_frame();
-            if (held_checked - checked_before != 1)
-                fail($sformatf("%0d held samples checked after the load that ended at slot %0d",
-                               held_checked - checked_before, position));
+            run_frames(FRAMES_PER_LOAD);
+            if (held_checked - checked_before != FRAMES_PER_LOAD)
+                fail($sformatf("%0d held samples checked after the load that ended at slot %0d, %0d frames run",
+                               held_checked - checked_before, position, FRAMES_PER_LOAD));
             if (position % 16 == 15)
                 $display("sequencer_model: loads ended at slots 0 to %0d, %0d held samples, worst error %.4f mV, %0d failures",
                          position, held_checked, held_worst_v * 1e3, failures);
@@ -289,7 +291,8 @@ module sequencer_model_tb;
 
         $display("sequencer_model: %0d half-slots compared, %0d held samples checked, worst error %.4f mV",
                  samples, held_checked, held_worst_v * 1e3);
-        if (held_checked != positions) fail($sformatf("%0d held samples checked, %0d loads", held_checked, positions));
+        if (held_checked != FRAMES_PER_LOAD * positions)
+            fail($sformatf("%0d held samples checked, %0d loads of %0d frames", held_checked, positions, FRAMES_PER_LOAD));
         $display("held_worst_mv = %.4f", held_worst_v * 1e3);
         $display("held_failures = %0d", held_failures);
         $display("failures = %0d", failures);

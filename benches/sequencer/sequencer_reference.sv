@@ -16,7 +16,6 @@ module sequencer_reference (
     output bit          expect_tap = 1'b0,
     output bit          expect_rst = 1'b0,
     output bit          expect_hold = 1'b0,
-    output bit          hold_known = 1'b0,
     output bit          expect_valid = 1'b0,
     output bit          valid_open = 1'b0,
     output logic [15:0] expect_bus = '0,
@@ -72,7 +71,6 @@ module sequencer_reference (
         expect_tap = 1'b0;
         expect_rst = 1'b0;
         expect_hold = 1'b0;
-        hold_known = 1'b0;
         expect_valid = 1'b0;
         valid_open = 1'b0;
         expect_bus = '0;
@@ -120,7 +118,6 @@ module sequencer_reference (
             expect_hold = 1'b0;
             expect_valid = 1'b0;
             valid_open = 1'b0;
-            hold_known = 1'b1;
         end
     end
 

@@ -66,6 +66,35 @@ module sequencer_reset_tb;
         $display("FAIL %0t ps [%s]: %s", $time, scenario, message);
     endtask
 
+    // Check HOLD from each reset to the first frame's reset slot
+    //
+    // No frame runs before the first reset slot, so HOLD must rise exactly
+    // once before it, one half-slot ahead of RST.
+    int  resets = 0;
+    int  holds_checked = 0;
+    int  hold_rises = 0;
+    time hold_rise_ps = 0;
+    bit  first_frame = 1'b0;
+
+    always @(negedge rst_n) begin
+        resets++;
+        hold_rises = 0;
+        first_frame = 1'b1;
+    end
+
+    always @(posedge hold) if (rst_n === 1'b1 && first_frame) begin
+        hold_rises++;
+        hold_rise_ps = $time;
+    end
+
+    always @(posedge rst) if (rst_n === 1'b1 && first_frame) begin
+        first_frame = 1'b0;
+        holds_checked++;
+        if (hold_rises != 1 || hold !== 1'b1 || $time - hold_rise_ps != HALF_PS)
+            fail($sformatf("HOLD rose %0d times after reset, last %0d ps before the first RST, expected once %0d ps before",
+                           hold_rises, $time - hold_rise_ps, HALF_PS));
+    end
+
     // Drive the inputs unknown, as before a reset
     task automatic unknown_inputs;
         load = 1'bx;
@@ -177,8 +206,11 @@ module sequencer_reset_tb;
             checking = 1'b0;
         end
 
-        $display("sequencer_reset: %0d samples after reset, %0d with TAP high", samples, taps_seen);
+        $display("sequencer_reset: %0d samples after reset, %0d with TAP high, HOLD checked after %0d of %0d resets",
+                 samples, taps_seen, holds_checked, resets);
         if (samples < 1000) fail($sformatf("only %0d samples", samples));
+        if (resets == 0 || holds_checked != resets)
+            fail($sformatf("HOLD checked after %0d of %0d resets", holds_checked, resets));
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

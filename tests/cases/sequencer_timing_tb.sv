@@ -34,7 +34,7 @@ module sequencer_timing_tb;
     bit          active;
     int          half;
     int          frame;
-    bit          expect_tap, expect_rst, expect_hold, hold_known, expect_valid, valid_open;
+    bit          expect_tap, expect_rst, expect_hold, expect_valid, valid_open;
     logic [15:0] expect_bus;
     int          phase_errors;
 
@@ -121,7 +121,7 @@ module sequencer_timing_tb;
 
         if (tap !== expect_tap) fail(TAP_CHECK, $sformatf("TAP %b, expected %b", tap, expect_tap));
         if (rst !== expect_rst) fail(RST_CHECK, $sformatf("RST %b, expected %b", rst, expect_rst));
-        if (hold_known && hold !== expect_hold) fail(HOLD_CHECK, $sformatf("HOLD %b, expected %b", hold, expect_hold));
+        if (hold !== expect_hold) fail(HOLD_CHECK, $sformatf("HOLD %b, expected %b", hold, expect_hold));
         if (!valid_open && valid !== expect_valid) fail(VALID_CHECK, $sformatf("VALID %b, expected %b", valid, expect_valid));
         if (valid === 1'b1 && hold !== 1'b1) fail(VALID_CHECK, "VALID high without HOLD");
         if ({cr, th} !== expect_bus) fail(BUS_CHECK, $sformatf("TH %h CR %h, expected TH %h CR %h", th, cr, expect_bus[7:0], expect_bus[15:8]));
