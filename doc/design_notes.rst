@@ -356,3 +356,34 @@ Routed power and slack
    times a frame. The routed sequencer takes 2.22 mW with +0.032 ns of setup slack at slow.
    Without insertion delay in the clock tree it took 2.50 mW but missed by 0.64 ns, because
    the 288 tap flops set the mean clock arrival that the port budgets count from.
+
+One frame per load in the bench
+   The bench around the model ran one frame per load, so a VALID dropped on every second
+   frame passed it: between loads ``run`` is low and the check starts again. The bench now
+   runs three frames back to back per load and checks each.
+
+HOLD at reset
+   HOLD's mark enable reset to 1, so the first edge after reset started the second half of
+   a HOLD with no frame before it, and HOLD stayed high for 31 slots. It now resets to 0.
+
+Clock energy counted twice
+   OpenSTA adds an input pin's default internal-power group on top of its conditional
+   groups, and the kit's Liberty gives each flop's clock pin both. Power now comes from a
+   run-time copy of the typical Liberty without the 57 default groups that repeat
+   conditional ones. On the sequencer as it then was, 2.22 mW became 1.65 mW.
+
+Setup margin at the slow corner
+   The routed parasitics were timed at nominal capacitance at both corners. Scaled as
+   sign-off scales them (1.12 at slow, 0.88 at fast), the worst setup at slow fell from
+   +0.032 to +0.0045 ns, on the path from the tap index through the multiplexer to the
+   staged word. A one-hot pointer with an AND-OR tree and the sign steered after the tree
+   gave -0.30 ns, with or without a synthesis delay target. Steering each tap's sign ahead
+   of a 16-bit tree gave -0.116 ns. Staging in four lanes of two code bits, each with its
+   own clock gate, index copy, multiplexer and flags, gave +0.020 ns, and eight lanes
+   +0.017 ns; a denser placement of the four lanes gave +0.006 ns. Placement moves the
+   figure by about 15 ps from run to run. The shift clock of the tap flops reaches them
+   0.13 to 0.2 ns after the staging clock at slow, the falling-edge TH/CR capture is about
+   0.2 ns early, every tree spans the whole tap array because the shift chain spreads the
+   words, and the kit has only single-strength nand4, mux4 and a22oi cells. The four lanes
+   are kept (2.09 mW against 1.65 mW for one lane); the 50 ps margin is not reached and
+   stands in ``signoff/pending``.

@@ -298,7 +298,11 @@ says so. D2 to D5 and D14 are repaired in part here and in full by calibrated op
        resistance was never simulated. With a ladder of the drawn resistance the on-time
        spread at slow_cold was 8.1 ps against the 8 ps row.
      - serious
-     - @D1_FIX@
+     - Each line is fed at the centroid of its own switches by a via stack to its Metal5
+       pin, and the bit 7 and bit 6 lines run on Metal2 and Metal4. The layout build writes
+       each line's drawn resistance into the extracted netlist as a resistor that gives the
+       far switch's Elmore delay (at most 0.9 ps), the drivers bench times each line at its
+       far switch, and the drivers' last stages were retrimmed.
      - Bench ``drivers`` at every corner, probing the far switch of each line through its
        drawn resistance (rows ``drivers_ontime``, ``drivers_edges``); bench ``kernel``
        (refitted kernel).
@@ -343,36 +347,48 @@ says so. D2 to D5 and D14 are repaired in part here and in full by calibrated op
      - The drawn core was not ready to integrate: no fill marking, VSS on thin Metal1 with
        one pin, every pin on the left edge.
      - serious
-     - @D7_FIX@
+     - The core is excluded from chip fill (NoMetFiller over the whole core, the Activ and
+       GatPoly no-fill layers outside its devices), and the datasheet states the exclusion
+       and its reason. VSS is strapped on Metal2 to Metal5 with a pin at each end, and each
+       gate-line pin sits at its line's feed point.
      - ``signoff/sf_dac.toml`` (DRC, LVS); the datasheet's integration notes.
    * - D8
      - The sequencer bench ran one frame per load, so VALID dropped on every second frame
        passed.
      - minor
-     - @D8_FIX@
-     - Bench ``sequencer_tb``; @D8_TEST@.
+     - The bench runs three frames back to back per load and checks each.
+     - Bench ``sequencer_tb``; ``tests/test_sequencer_tb.py`` with the planted ``valid_every_second_frame.patch``.
    * - D9
      - Sequencer power counted the flops' clock-pin energy twice.
      - minor
-     - @D9_FIX@
+     - Power comes from a run-time copy of the typical Liberty without the default
+       internal-power groups that repeat conditional ones.
      - Bench ``power``; ``tests/test_power.py`` (one flop of known energy).
    * - D10
      - The slack used the routed parasitics at nominal at both corners. Scaled as sign-off
        scales them, the worst setup was +0.0045 ns.
      - minor
-     - @D10_FIX@
+     - Each corner is timed on a copy of the routed parasitics scaled as sign-off scales
+       them (1.12 at slow, 0.88 at fast). The staging is split into four lanes, each with its
+       own clock gate, index copy and multiplexer. The worst setup slack at slow is about
+       +0.02 ns, short of the 50 ps margin aimed at; the attempts are in the design notes
+       and the margin stands in ``signoff/pending``.
      - Bench ``flow`` (row ``sequencer_slack``).
    * - D11
      - HOLD rose for 31 slots right after reset, with no frame before it.
      - minor
-     - @D11_FIX@
-     - Bench ``sequencer_tb`` (reset test and bench around the model).
+     - HOLD's decode resets low, so HOLD stays low from reset until the first frame's
+       hold.
+     - Bench ``sequencer_tb`` (reset test and bench around the model);
+       ``tests/test_sequencer_tb.py`` with the planted ``hold_at_reset.patch``.
    * - D12
      - The series strings were not common-centroid. A gradient of 1 % per 100 um gave
        +0.08 and +0.11 LSB of major-carry DNL on the P and N side.
      - minor
-     - @D12_FIX@
-     - Bench ``dnl``; @D12_TEST@.
+     - Each series string is split into two halves mirrored about the array centre. The
+       layout build computes the DNL that a 1 % per 100 um gradient gives on the drawn
+       columns: -0.002 and +0.003 LSB.
+     - Bench ``dnl``; ``tools/gradient.py`` on every layout build and ``tests/test_gradient.py``.
    * - D13
      - The datasheet claimed four dummy columns at each end.
      - minor

@@ -44,7 +44,10 @@ def relative_levels(plan, samples):
 
 
 def transistor_levels(spec, bench, corner):
-    plan = frames.PLANS[bench]
+    try:
+        plan = frames.plan_for(bench)
+    except frames.MeasureError as error:
+        raise PlotError(str(error)) from None
     times, values, _ = frames.read_waveform(corner_folder(spec, bench, corner) / "held.txt")
     samples = [float(np.interp(frames.sample_time(index), times, values)) for index in range(len(plan))]
     return relative_levels(plan, samples)
@@ -115,6 +118,7 @@ def plot_lowpass(words, circuits, spec, out, source):
         axis.plot(np.array(xs) / 1e6, [points[x] for x in xs], MARKERS[corner], mfc="none", color=COLOURS[corner],
                   ls="none", label=f"model, {corner}")
         points = transistor_levels(spec, "stopband", corner)
+        xs = sorted(points)
         axis.plot(np.array(xs) / 1e6, [points[x] for x in xs], MARKERS[corner], color=COLOURS[corner], ls="none",
                   ms=4, label=f"transistors, extracted DAC, {corner}")
     axis.set_xlim(0, 125)
