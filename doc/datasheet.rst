@@ -104,20 +104,23 @@ Sequencer
 ---------
 
 The sequencer (``rtl/sf_sequencer.sv``) holds the table in a 288-flop shift register clocked
-through a clock gate only while ``load`` is high. A 7-bit slot counter runs the frame. One
-clock before each tap slot ends, a registered 5-bit tap index picks the next word through a
-32-way multiplexer into the staging register, and TH/CR take it from there on the next
-falling edge. The multiplexer is ordered so that the index bit that toggles every tap
-selects only at its root. The staging register, the index and TH/CR sit behind a second
-clock gate that opens only at the staging edges, and the HOLD, VALID and RST flops behind a
-third that opens four times a frame. A two-flop synchroniser releases every flop on a
-rising edge, and the index is rebuilt from the slot counter at every staging edge, so an
-upset never outlives a frame.
+through a clock gate only while ``load`` is high. A 7-bit slot counter runs the frame. The
+staging is split into four lanes of two code bits each, and every lane has its own clock
+gate, tap index, 32-way multiplexer, staging register and TH/CR bits, which shortens the
+select path to the staging register. One clock before each tap slot ends, each lane's
+registered 5-bit tap index picks its part of the next word into its staging register, and
+its TH/CR bits take it on the next falling edge. Each multiplexer is ordered so that the
+index bit that toggles every tap selects only at its root. A lane's clock gate opens only at
+the staging edges, and the HOLD, VALID and RST flops sit behind a further gate that opens
+four times a frame. A two-flop synchroniser releases every flop on a rising edge, and the
+indices are rebuilt from the slot counter at every staging edge, so an upset never outlives
+a frame. ``hold`` stays low from reset until the first frame's hold.
 
 The sequencer goes through the kit's stock OpenROAD flow (``make flow``, settings in
 ``flow/``): slow and fast Liberty corners with a 5 % derate, clock-tree leaves of at most 8,
 no timing exception. The ``flow`` bench reads the routed result and times each corner in its
-own session.
+own session, with the routed capacitance scaled by 1.12 at the slow corner and 0.88 at the
+fast one.
 
 Tap tables
 ----------
@@ -419,7 +422,10 @@ Power is the VDDA power of the analog blocks on transistors, averaged over two w
 of the 6 MHz low-pass table at tt, plus the sequencer's power from OpenSTA on its routed
 netlist with the flow's parasitics and the typical Liberty. The activity comes from the
 routed netlist simulated in Icarus with the kit's cell models over a table load and two
-running frames, read with read_vcd; the bench fails if any pin is left unannotated.
+running frames, read with read_vcd; the bench fails if any pin is left unannotated. The kit's
+Liberty gives each flop's clock pin conditional internal-power groups and a default group
+that repeats them, and OpenSTA sums all of them, so the bench reads a run-time copy of the
+Liberty without those default groups.
 
 Limitations
 -----------
