@@ -132,7 +132,7 @@ clean:
 
 # Crossed corners, outside CI
 CROSSED_CORNERS := ss_hot,ff_low_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_passive_fast,ff_passive_slow
-CROSSED_BENCHES := dac_ron drivers cmgen vcm cmgen_kick follower dnl
+CROSSED_BENCHES := dac_ron drivers cmgen vcm cmgen_kick cmgen_kick_segmented follower dnl
 
 .PHONY: crossed
 # Record every result, failures too: a missed row must not stop the sweep

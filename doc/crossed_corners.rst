@@ -6,8 +6,11 @@ with hot and bcs passives. The crossings that the specification's ranges also al
 run outside CI by ``make crossed``, whose configuration is ``corners/crossed.toml``. It
 runs the short bench of every block once at each crossed corner, and the stop-band and
 image of the whole scanner at slow_cold with the source common mode 20 mV below and above
-0.30 V. Every figure below is from that command, run on the circuit of commit 36386af, with
-the extracted DAC core and the other blocks on their schematics. Results, failures too, are
+0.30 V. Every figure below is from that command, run on the circuit of commit b7dacd5 (the
+redrawn gate lines and split strings, the 1 um decoupling channels, the refitted kernel and
+the staging lanes), with the extracted DAC core and the other blocks on their schematics.
+The segmented reset bench was run with the same configuration by its own ``signoff sim``
+command, before it joined the list that ``make crossed`` runs. Results, failures too, are
 kept here.
 
 .. list-table:: Crossed corners
@@ -71,50 +74,50 @@ Blocks
      - fs_hot
      - ss_passive_fast
      - ff_passive_slow
-   * - Unit switch Ron at 0.44 V (% of R_u)
+   * - Unit switch Ron at the check level (% of R_u)
      - at most 3
      - 1.57
      - 0.88
-     - 0.35
-     - 0.77
-     - 0.65
-     - 0.58
-     - 0.52
+     - 0.40
+     - 0.86
+     - 0.71
+     - 0.63
+     - 0.55
      - **3.33**
-     - 0.30
+     - 0.33
    * - Ron/R spread (% of R)
      - at most 0.1
      - 1e-6
      - 2e-6
      - 6e-7
      - 1e-7
-     - 6e-7
-     - 4e-7
+     - 7e-7
+     - 5e-7
      - 6e-7
      - 1e-6
-     - 2e-6
+     - 1e-6
    * - On-time spread (ps)
      - at most 8
-     - 3.05
-     - 1.80
-     - 3.14
-     - 2.40
-     - 1.87
-     - 2.23
-     - 2.87
-     - 4.37
-     - 2.75
+     - 2.58
+     - 2.37
+     - 2.77
+     - 3.62
+     - 3.03
+     - 2.34
+     - 2.79
+     - 4.11
+     - 2.53
    * - Edge spread (ps)
      - at most 10
-     - 4.76
-     - 2.35
-     - 3.21
-     - 1.26
-     - 1.76
-     - 1.48
-     - 1.93
+     - 8.18
+     - 6.17
+     - 4.43
      - 4.20
-     - 4.02
+     - 4.49
+     - 4.95
+     - 5.21
+     - 7.40
+     - 5.39
    * - VCM at the corner's temperature (V)
      - 0.27 to 0.33
      - 0.308
@@ -139,15 +142,15 @@ Blocks
      - 0.301, 0.306
    * - Phase margin (deg)
      - at least 45
-     - 87.4
-     - 88.3
-     - 80.2
-     - 79.8
-     - 86.6
+     - 87.5
+     - 88.4
      - 80.3
+     - 79.9
+     - 86.6
+     - 80.4
+     - 87.0
+     - 81.0
      - 86.9
-     - 80.9
-     - 86.8
    * - Reset residual (%)
      - at most 2
      - 0.57
@@ -159,28 +162,50 @@ Blocks
      - 0.10
      - 0.26
      - 0.11
+   * - Reset residual, decoupling in segments (%)
+     - at most 2
+     - 0.58
+     - 0.12
+     - 0.08
+     - 0.10
+     - 0.11
+     - 0.09
+     - 0.10
+     - 0.27
+     - 0.11
    * - VCM recovery (ns)
      - at most 130
-     - 80.8
-     - 85.1
-     - 31.2
-     - 33.5
-     - 76.9
-     - 34.1
-     - 79.1
-     - 36.0
-     - 83.1
-   * - Follower headroom at 0.44 V (mV)
+     - 81.3
+     - 85.6
+     - 31.6
+     - 33.9
+     - 77.4
+     - 34.4
+     - 79.7
+     - 36.4
+     - 83.6
+   * - VCM recovery, decoupling in segments (ns)
+     - at most 130
+     - 81.1
+     - 85.6
+     - 31.7
+     - 34.0
+     - 77.4
+     - 34.5
+     - 79.7
+     - 36.4
+     - 83.4
+   * - Follower headroom at the check level (mV)
      - at least 100
      - 212
      - 315
-     - 472
-     - 330
-     - 408
-     - 281
-     - 355
+     - 443
+     - 315
+     - 393
+     - 266
+     - 341
      - 140
-     - 552
+     - 523
    * - Bias source room, VDDA less IBIAS (V)
      - at least 0.1
      - 0.236
@@ -218,24 +243,30 @@ Whole scanner at slow_cold, source common mode moved
      - source at 0.32 V
    * - Stop-band, worst of 25, 60, 110 MHz
      - at least 30 dB
-     - 45.36 dB
-     - 45.42 dB
+     - 44.74 dB
+     - 44.74 dB
+   * - Stop-band at the whole-band tone, 83.83 MHz
+     - at least 30 dB
+     - 32.34 dB
+     - 32.37 dB
    * - Gain at 5 MHz over 1.5 MHz
      - at least -3 dB
-     - -1.87 dB
-     - -1.87 dB
+     - -1.78 dB
+     - -1.78 dB
    * - Loss at 7 MHz over 1.5 MHz
      - at least 3 dB
-     - 3.95 dB
-     - 3.95 dB
+     - 3.76 dB
+     - 3.77 dB
    * - Image rejection, 31.25 MHz bin at 93.75 MHz
      - at least 30 dB
-     - 42.44 dB
-     - 42.61 dB
+     - 36.89 dB
+     - 37.00 dB
    * - Image rejection, two mismatch seeds
      - at least 30 dB
-     - 42.55, 42.48 dB
-     - 42.87, 42.79 dB
+     - 36.91, 37.13 dB
+     - 36.99, 37.07 dB
 
-The whole-scanner runs cost 880 CPU seconds for a stop-band run and 355 to 425 CPU seconds
-for an image run, with eight runs sharing the machine.
+The whole-scanner runs cost about 1,200 CPU seconds for a stop-band run of 16 frames and
+360 to 560 CPU seconds for an image run, with up to twelve runs sharing the machine. The
+whole command took 31 minutes on eight cores (106 CPU minutes), with a CI run sharing the
+machine for part of it.

@@ -426,7 +426,11 @@ says so. D2 to D5 and D14 are repaired in part here and in full by calibrated op
      - Switch headroom is thin: the unit switch reached 3.33 % of R_u at the crossed corner
        ss with fast passives, and the crossed-corner record predated the sequencer's repair.
      - minor
-     - @D18_FIX@
+     - The crossed corners were rerun on this design: every block row is met except the
+       unit switch at ss with fast passives (3.33 % of R_u), and the whole scanner at
+       slow_cold with the source 20 mV either side of 0.30 V meets every row. The switch was
+       not widened, because that would need the drivers retimed and the kernel refitted
+       again, so the miss stays listed with its cause in ``signoff/pending``.
      - ``make crossed``, recorded in ``doc/crossed_corners.rst``.
 
 Findings on the calibrated operation plan

@@ -95,6 +95,9 @@ Run the tests:
 
     make test
 
+Every bench calls the project's own Python in `.venv`, which `make` builds, so run `make`
+once before `signoff sim` or `signoff run` in a fresh clone.
+
 `make signoff` runs `signoff run` on `signoff/sf_dac.toml` (DRC, LVS and the DNL of the
 drawn core) and on `signoff/screenfilter.toml` (every bench at every corner), as CI does
 (`bash .ci/run`). `make function` runs the whole scanner on transistors at tt and prints its
