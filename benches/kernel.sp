@@ -22,9 +22,9 @@ XCORE inp inn fop fon outp outn vcm tap rst th7 th6 th5 th4 th3 th2 th1 th0 cr7 
 + bsel bsel bsel bsel bsel ibias vdda 0 sf_top
 
 * next stage
-* Every kernel frame has its taps in tap slots 0 and 1, where the sequencer holds
-* HOLD high from the frame before (half-slot 127 to half-slot 64), so HOLD is tied high.
-VHOLD hold 0 {vddd}
+* HOLD is held low so that the sampler's capacitors follow the followers rather than
+* float. The followers keep the sampler's state off the bank.
+VHOLD hold 0 0
 XSMP fop fon sop son hold vdda 0 sampler
 
 * one resistor unit of sf_dac at 0.1 V
@@ -37,9 +37,12 @@ XCU cu 0 cap_cmim w=12.86u l=12.86u
 RCU cu 0 1e12
 
 * The bank floats between reset and taps; rshunt gives it a DC path for the
-* operating point. Tolerances keep two equal frames within a quarter LSB of code
-* 255; reltol 1e-4 costs twice the CPU time.
-.options method=gear reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 rshunt=1e12
+* operating point. At 1 TOhm the operating point fell back to a transient one at
+* slow_cold once the followers and the sampler loaded the bank, so rshunt is 1 GOhm,
+* as in the frame benches; the bank loses 2e-5 of its charge over a frame through it.
+* Tolerances keep two equal frames within a quarter LSB of code 255; reltol 1e-4
+* costs twice the CPU time.
+.options method=gear reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 rshunt=1e9
 .ic v(cu)=0
 .save v(outp) v(outn) i(vunit) v(cu)
 

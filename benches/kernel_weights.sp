@@ -27,10 +27,11 @@ CWON outn 0 20f
 CWCM vcm 0 30f
 
 * followers and the next stage, as in every scanner bench
-* HOLD is tied high: the follower keeps the sampler's state off the bank.
+* HOLD is held low so that the sampler's capacitors have a DC path for the operating
+* point; the followers keep the sampler's state off the bank.
 .include $ROOT/benches/include/sampler.spice
 XFOL outp outn fop fon pb vdda 0 sf_follower
-VHOLD hold 0 {vdd}
+VHOLD hold 0 0
 XSMP fop fon sop son hold vdda 0 sampler
 
 * one resistor unit of sf_dac at 0.1 V
@@ -43,9 +44,12 @@ XCU cu 0 cap_cmim w=12.86u l=12.86u
 RCU cu 0 1e12
 
 * The bank floats between reset and taps; rshunt gives it a DC path for the
-* operating point. Tolerances keep two equal frames within a quarter LSB of code
-* 255; reltol 1e-4 costs twice the CPU time.
-.options method=gear reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 rshunt=1e12
+* operating point. At 1 TOhm the operating point fell back to a transient one at
+* slow_cold once the followers and the sampler loaded the bank, so rshunt is 1 GOhm,
+* as in the frame benches; the bank loses 2e-5 of its charge over a frame through it.
+* Tolerances keep two equal frames within a quarter LSB of code 255; reltol 1e-4
+* costs twice the CPU time.
+.options method=gear reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 rshunt=1e9
 .ic v(cu)=0
 .save v(outp) v(outn) i(vunit) v(cu)
 

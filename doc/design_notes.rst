@@ -205,6 +205,15 @@ Kernel frames without the next stage
    missed its rows at tt (1.15 LSB largest single-tap error, 1.09 LSB RMS), and the kernel
    and the model's parameters were refitted.
 
+Operating point of the kernel frames
+   With the followers and the sampler on the bank, the kernel frames' operating point at
+   slow_cold fell back to a transient one with rshunt at 1 TOhm. The kernel bench passed
+   all the same, because its post script did not look at the log, while the model's
+   parameter benches stopped on it in the ``model``, ``agreement`` and ``image_model``
+   benches. Holding the sampler in track did not help. The kernel decks now use the frame
+   benches' 1 GOhm, the kernel post script and fit fail a run whose operating point fell
+   back, and the kernel was refitted.
+
 Sequencer and benches
 ---------------------
 

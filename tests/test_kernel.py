@@ -221,3 +221,25 @@ def test_weights_table_recovers_the_model_weights(tmp_path):
 def test_weights_table_needs_its_run(tmp_path):
     with pytest.raises(kernel.rundata.RunDataError, match="missing"):
         kernel.weights_table(tmp_path, [0x0FF, 0x040], "tt", CASES / "kernel_nominal.csv", 2)
+
+
+def test_transient_operating_point_fails_the_measure_and_the_fit(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    write_wave(tmp_path)
+    committed = CASES / "kernel_nominal.csv"
+    assert kernel.measure(tmp_path, committed)["floor_lsb"] >= 0
+    (tmp_path / "run.log").write_text("Note: Transient op started\nTransient op finished successfully\n"
+                                      "Total analysis time (seconds) = 61.5\n")
+    with pytest.raises(kernel.rundata.RunDataError, match="transient"):
+        kernel.measure(tmp_path, committed)
+    with pytest.raises(kernel.rundata.RunDataError, match="transient"):
+        kernel.fit_folders({corner: tmp_path for corner in kernel.CORNERS}, tmp_path / "fit.csv", "test")
+    assert not (tmp_path / "fit.csv").exists()
+
+
+def test_missing_log_fails_the_measure(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    write_wave(tmp_path)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(kernel.rundata.RunDataError, match="log is missing"):
+        kernel.measure(tmp_path, CASES / "kernel_nominal.csv")

@@ -290,21 +290,8 @@ def stopband_prediction(measured_db, corner, table_path=None, kernel_path=None):
 analysis_seconds = rundata.analysis_seconds
 
 
-def operating_point_problem(log_path):
-    """Why a run's log shows an unusable operating point, or None."""
-    path = Path(log_path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: simulator log is missing")
-    text = path.read_text(errors="replace").lower()
-    if "transient op" in text:
-        return "the operating point fell back to a transient one"
-    return None
-
-
 def measure(name, folder, whole_band_path=None):
-    problem = operating_point_problem(Path(folder) / "run.log")
-    if problem:
-        raise MeasureError(f"{Path(folder) / 'run.log'}: {problem}, so the offset and floor frames cannot be trusted")
+    rundata.check_operating_point(Path(folder) / "run.log")
     plan = plan_for(name, whole_band_path)
     times, values, valid = read_waveform(Path(folder) / "held.txt")
     samples = [float(np.interp(sample_time(i), times, values)) for i in range(len(plan))]

@@ -383,6 +383,7 @@ def measure(folder, kernel_path=KERNEL_FILE, caps_path=None):
     corner = corner_of_run()
     base, _ = branch_base(caps_path)
     committed = taps.corner_circuits(kernel_path, caps_path)[corner]
+    rundata.check_operating_point(Path(folder) / "run.log")
     result = analyse(folder, base=base)
     plan, measured = result[0], result[1]
     for frame, (reset, after) in zip(plan, measured):
@@ -399,6 +400,7 @@ def fit_folders(folders, out, command, caps_path=None):
     rows = {}
     for corner in CORNERS:
         folder = folders[corner]
+        rundata.check_operating_point(Path(folder) / "run.log")
         _, _, unit_ohm, cap_unit_f, values, fit_error = analyse(folder, base=base)
         row = dict(zip(FIT_NAMES, values))
         row.update(corner=corner, unit_ohm=unit_ohm, cap_unit_ff=cap_unit_f * 1e15, fit_error_lsb=fit_error,

@@ -81,3 +81,12 @@ def corner_value(name):
     if not math.isfinite(value):
         raise RunDataError(f"{name} is not finite: {text}")
     return value
+
+
+def check_operating_point(log_path):
+    """Fail a run whose operating point fell back to a transient one, which can leave a node unsettled."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise RunDataError(f"{path}: simulator log is missing")
+    if "transient op" in path.read_text(errors="replace").lower():
+        raise RunDataError(f"{path}: the operating point fell back to a transient one, so a node may be unsettled")

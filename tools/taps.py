@@ -442,7 +442,25 @@ def worst_figures(words, cases, band=Band()):
     return worst
 
 
-def best_for_factor(design_factor, betas, cutoffs_hz, circuit, cases, band):
+# Whole stop band of the 6 MHz bin on a grid fine against its 8 MHz lobes
+WHOLE_BAND_SEARCH = Band(stop_hz=tuple(np.arange(WHOLE_BAND_HZ[0], WHOLE_BAND_HZ[1] + 1.0, 0.5e6)))
+SCAN_IMAGE_HZ = (31.25e6, 93.75e6)
+
+
+def score_of(words, cutoff, beta, design_circuit, cases, band, judge):
+    """The figure a window is chosen on: the stop-band at the band's tones, or with judge set the
+    worst of the whole stop band and the 31.25 MHz bin's image from the same prototype."""
+    worst = worst_figures(words, cases, band)
+    if not judge:
+        return worst["atten_db"][0]
+    whole = worst_figures(words, cases, WHOLE_BAND_SEARCH)["atten_db"][0]
+    center, image = SCAN_IMAGE_HZ
+    bandpass = design_table(cutoff, beta, center, design_circuit)
+    rejection = min(image_rejection_db(bandpass, center, image, factor, case) for case, factor in cases)
+    return min(whole, rejection)
+
+
+def best_for_factor(design_factor, betas, cutoffs_hz, circuit, cases, band, judge=False):
     """Best admissible table designed at one RC factor, or None."""
     design_circuit = dataclasses.replace(circuit, bank_f=circuit.bank_f * design_factor)
     best = None
@@ -450,30 +468,33 @@ def best_for_factor(design_factor, betas, cutoffs_hz, circuit, cases, band):
         for cutoff in cutoffs_hz:
             try:
                 words = design_table(cutoff, beta, 0.0, design_circuit)
+                worst = worst_figures(words, cases, band)
+                if worst["gain_5mhz_db"][0] < GAIN_5MHZ_MIN_DB:
+                    continue
+                if worst["loss_7mhz_db"][0] < LOSS_7MHZ_MIN_DB:
+                    continue
+                score = score_of(words, cutoff, beta, design_circuit, cases, band, judge)
             except TableError:
                 continue
-            worst = worst_figures(words, cases, band)
-            if worst["gain_5mhz_db"][0] < GAIN_5MHZ_MIN_DB:
-                continue
-            if worst["loss_7mhz_db"][0] < LOSS_7MHZ_MIN_DB:
-                continue
-            if best is None or worst["atten_db"][0] > best.worst_db:
-                best = Choice(worst["atten_db"][0], cutoff, beta, design_factor, words)
+            if best is None or score > best.worst_db:
+                best = Choice(score, cutoff, beta, design_factor, words)
     return best
 
 
 def choose_lowpass(circuit=Circuit(), betas=np.arange(8.0, 14.01, 0.5), cutoffs_hz=None,
-                   design_factors=(1.0, 1.05, 1.1, 1.15, 1.2), cases=None, band=Band(), jobs=None):
-    """Largest worst-case stop-band over the cases with the bandwidth inside its 1 MHz margins.
+                   design_factors=(1.0, 1.05, 1.1, 1.15, 1.2), cases=None, band=Band(), jobs=None, judge=False):
+    """Largest worst-case score over the cases with the bandwidth inside its 1 MHz margins.
 
-    The table may be designed for an RC above nominal, because the slow corner
-    (RC x1.27) loses more stop-band than the fast one gains. Each RC factor is
-    searched in its own process; the first of equal tables in search order wins.
+    The score is the stop-band at the band's tones, or with judge set the worst of the whole
+    stop band from 25 to 125 MHz and the 31.25 MHz bin's image rejection. The table may be
+    designed for an RC above nominal, because the slow corner (RC x1.27) loses more
+    stop-band than the fast one gains. Each RC factor is searched in its own process; the
+    first of equal tables in search order wins.
     """
     cases = rc_cases(circuit) if cases is None else cases
     if cutoffs_hz is None:
         cutoffs_hz = np.arange(5.0e6, 6.51e6, 0.1e6) * band.bandwidth_hz / Band.bandwidth_hz
-    arguments = [(factor, betas, cutoffs_hz, circuit, cases, band) for factor in design_factors]
+    arguments = [(factor, betas, cutoffs_hz, circuit, cases, band, judge) for factor in design_factors]
     jobs = min(len(arguments), jobs or os.cpu_count() or 1)
     if jobs > 1:
         with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -692,11 +713,11 @@ def main(argv=None):
 
     # Design the low-pass bin
     print("taps: searching the low-pass window")
-    choice = choose_lowpass(circuit, cases=cases)
+    choice = choose_lowpass(circuit, cases=cases, judge=True)
     cutoff, beta, lowpass = choice.cutoff_hz, choice.beta, choice.words
     design_circuit = dataclasses.replace(circuit, bank_f=circuit.bank_f * choice.design_factor)
     window = f"cutoff {cutoff / 1e6:.2f} MHz, Kaiser beta {beta:.1f}, designed at RC x{choice.design_factor:.2f}"
-    print(f"taps: low-pass {window}, worst stop-band {choice.worst_db:.1f} dB")
+    print(f"taps: low-pass {window}, worst of the whole stop band and the 31.25 MHz image {choice.worst_db:.1f} dB")
     for case, factor in cases:
         figures = lowpass_figures(lowpass, factor, case)
         print(f"taps:   {case.label} RC x{factor:.2f}: " + ", ".join(f"{k} {v:.2f}" for k, v in figures.items()))
