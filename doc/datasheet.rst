@@ -139,9 +139,15 @@ Tap tables
    memory that the branch nodes carry across the return slot, and a turn-off gain that
    grows with the code.
 5. It repeats this over Kaiser beta, cutoff and the RC used for the design, and keeps the
-   table with the best worst-case stop-band over five cases (the kernels of tt, slow_cold
-   and fast_hot, and tt at RC x0.80 and x1.27), with the 5 MHz gain above -2.5 dB and the
-   7 MHz loss above 3.3 dB in each.
+   6 MHz table whose worst case over five cases (the kernels of tt, slow_cold and fast_hot,
+   and tt at RC x0.80 and x1.27) is best, with the 5 MHz gain above -2.5 dB and the 7 MHz
+   loss above 3.3 dB in each. A table is judged by the lower of its stop-band over the
+   whole band from 25 to 125 MHz (on a 0.5 MHz grid) and the image rejection of the
+   31.25 MHz bin built from the same prototype.
+6. It finds the 6 MHz table's least attenuation over 25 to 125 MHz with the tt kernel (a
+   0.25 MHz grid refined to 0.01 MHz around its worst point) and writes that frequency to
+   ``build/taps/lowpass_6mhz_wholeband.txt``, where the stop-band bench takes its
+   whole-band tone.
 
 The kernel terms come from the ``kernel`` bench (drivers, the extracted DAC, bank and
 common-mode generator on transistors; single-tap, stepped-input and two-tap frames, each
@@ -159,29 +165,34 @@ the transistors at every corner, so a change of the circuit that is not refitted
      - slow_cold
      - fast_hot
    * - Conduction window
-     - 1807 ps
-     - 1852 ps
-     - 1753 ps
+     - 1760 ps
+     - 1806 ps
+     - 1711 ps
    * - Turn-off gain per code (code 255 gains 255 times this)
-     - 86 ppm
-     - 53 ppm
-     - 110 ppm
+     - 91 ppm
+     - 56 ppm
+     - 115 ppm
    * - Branch-node relaxation, times the string's RC
-     - 1.61
-     - 1.80
-     - 1.52
+     - 1.35
+     - 1.48
+     - 1.30
    * - Scale on the extracted branch capacitance
-     - 1.57
-     - 1.36
-     - 1.68
+     - 1.69
+     - 1.46
+     - 1.79
    * - Resistor body per unit
-     - 1.33 fF
-     - 1.61 fF
-     - 1.18 fF
+     - 1.83 fF
+     - 2.11 fF
+     - 1.67 fF
 
-The 6 MHz low-pass bin uses a 5.3 MHz cutoff and Kaiser beta 8.0, designed at 1.2 times the
-nominal RC. On the tool's kernels it reaches 48.8, 48.5 and 49.0 dB at tt, slow_cold and
-fast_hot, and 45.9 dB at tt with RC x1.27. The 31.25 MHz bin uses the same prototype.
+The 6 MHz low-pass bin uses a 5.0 MHz cutoff and Kaiser beta 8.5, designed at 1.1 times the
+nominal RC. On the tool's kernels it reaches 39.3, 39.9 and 38.6 dB at 25, 60 and 110 MHz
+at tt, slow_cold and fast_hot, 36.8 dB at its worst point of the whole band at tt
+(53.3 MHz), and the 31.25 MHz bin built from the same prototype rejects its image by 42.3
+to 45.0 dB over the five cases. An earlier version of the tool kept the window with the best
+stop-band at 25, 60 and 110 MHz alone. Its table reached 43 to 48 dB there but only 33 to
+34 dB near 84 MHz, and the 31.25 MHz bin from its prototype fell to 32 dB, so the window
+is now chosen on the whole band and the image.
 
 The tables differ from the filter published in the dissertation the design rests on (Sinha,
 2017, Section 2.2.2) in these ways:
@@ -398,10 +409,12 @@ The plots are written by ``make plots`` (``tools/plots.py``) from the same CI ru
 ``make kernel-weights CORNER=tt`` measures the weight of every tap of the 6 MHz table in
 the held sample: 33 frames on the drivers, the extracted DAC, the bank and the common-mode
 generator, each with the input non-zero in one tap slot only (``doc/kernel_weights_tt.csv``,
-about 45 CPU minutes; not run at slow_cold and fast_hot). At tt the tool's slot model
-matches every tap within 0.70 LSB of code 255, and the model with the parameters of
-``model/params_tt.txt`` within 0.44 LSB (0.17 LSB RMS, ``tools/model.py weights``). The
-file served as a check of the model; no parameter is fitted to it.
+about 45 CPU minutes; not run at slow_cold and fast_hot). The file was committed in
+5f98bb9, before the gate lines were redrawn, the strings split and the window chosen on the
+whole band, and it was not run again on this design. On that design the tool's slot model
+matched every tap within 0.70 LSB of code 255 at tt, and the model within 0.44 LSB
+(0.17 LSB RMS, ``tools/model.py weights``). The file served as a check of the model; no
+parameter is fitted to it.
 
 The tap tool's prediction of the stop-band at the corner, from its fitted kernel, lies
 3.4, 1.9 and 3.2 dB above the transistors at tt, slow_cold and fast_hot
