@@ -254,16 +254,16 @@ Stop-band judged at three tones
 
 Window chosen on three tones
    After the kernel was refitted on the redrawn core, the window search still kept the
-   table with the best stop-band at 25, 60 and 110 MHz. A small change of the fitted
-   kernel then moved its choice between tables that reached 40.6 to 42.9 dB there, with
-   the whole band falling to 32.9 dB near 84 MHz and the 31.25 MHz bin from the same
-   prototype to 32.4 dB on the tool. On transistors at fast_hot that table gave 31.1 dB at
-   its whole-band tone and the 31.25 MHz bin 34.1 dB. The window is now chosen on the lower
-   of the whole stop band (25 to 125 MHz on a 0.5 MHz grid) and the 31.25 MHz image over the
-   five kernel cases: 5.0 MHz, Kaiser beta 8.5, designed at RC x1.10, with 38.6 to 39.9 dB
-   at the three tones, 36.8 dB at the whole band's worst point at tt and 42.3 dB of image
-   rejection at the worst case. Designing the tables over the whole band in full belongs to
-   calibrated operation.
+   table with the best stop-band at 25, 60 and 110 MHz. Its first choice reached 42.9 dB
+   there on the tool, but on transistors at fast_hot it gave 31.1 dB at its whole-band tone
+   near 84 MHz, and the 31.25 MHz bin from the same prototype rejected its image by
+   34.1 dB. A second refit, which moved the kernel's terms by under 2 %, kept the same
+   window with other codes and put that image at 32.4 dB on the tool. The window is now
+   chosen on the lower of the whole stop band (25 to 125 MHz on a 0.5 MHz grid) and the
+   31.25 MHz image over the five kernel cases: 5.0 MHz, Kaiser beta 8.5, designed at RC
+   x1.10, with 38.6 to 39.9 dB at the three tones on the tool, 36.8 dB at the whole band's
+   worst point at tt and 42.3 dB of image rejection in the worst case. Designing the tables
+   over the whole band in full belongs to calibrated operation.
 
 CPU time of the whole scanner
    With reltol 1e-4 and gear integration one frame took 150 CPU seconds (the function
