@@ -7,8 +7,8 @@ run outside CI by ``make crossed``, whose configuration is ``corners/crossed.tom
 runs the short bench of every block once at each crossed corner, and the stop-band and
 image of the whole scanner at slow_cold with the source common mode 20 mV below and above
 0.30 V. Every figure below is from that command, run on the circuit of commit b7dacd5 (the
-redrawn gate lines and split strings, the 1 um decoupling channels, the refitted kernel and
-the staging lanes), with the extracted DAC core and the other blocks on their schematics.
+redrawn gate lines and split strings, the 1 um decoupling channels and the staging lanes),
+with the extracted DAC core and the other blocks on their schematics.
 The segmented reset bench was run with the same configuration by its own ``signoff sim``
 command, before it joined the list that ``make crossed`` runs. Results, failures too, are
 kept here.
@@ -243,30 +243,32 @@ Whole scanner at slow_cold, source common mode moved
      - source at 0.32 V
    * - Stop-band, worst of 25, 60, 110 MHz
      - at least 30 dB
-     - 44.74 dB
-     - 44.74 dB
-   * - Stop-band at the whole-band tone, 83.83 MHz
+     - 39.59 dB
+     - 39.66 dB
+   * - Stop-band at the whole-band tone, 53.3 MHz
      - at least 30 dB
-     - 32.34 dB
-     - 32.37 dB
+     - 36.09 dB
+     - 36.05 dB
    * - Gain at 5 MHz over 1.5 MHz
      - at least -3 dB
-     - -1.78 dB
-     - -1.78 dB
+     - -1.93 dB
+     - -1.93 dB
    * - Loss at 7 MHz over 1.5 MHz
      - at least 3 dB
-     - 3.76 dB
-     - 3.77 dB
+     - 4.09 dB
+     - 4.09 dB
    * - Image rejection, 31.25 MHz bin at 93.75 MHz
      - at least 30 dB
-     - 36.89 dB
-     - 37.00 dB
+     - 38.66 dB
+     - 38.72 dB
    * - Image rejection, two mismatch seeds
      - at least 30 dB
-     - 36.91, 37.13 dB
-     - 36.99, 37.07 dB
+     - 38.59, 38.73 dB
+     - 38.63, 38.78 dB
 
-The whole-scanner runs cost about 1,200 CPU seconds for a stop-band run of 16 frames and
-360 to 560 CPU seconds for an image run, with up to twelve runs sharing the machine. The
-whole command took 31 minutes on eight cores (106 CPU minutes), with a CI run sharing the
-machine for part of it.
+The whole-scanner part was run again on commit 50bcdee, whose circuit is that of b7dacd5
+but whose 6 MHz window is chosen on the whole band and the 31.25 MHz image, by the same
+``signoff sim`` command that ``make crossed`` runs, with two runs at a time. The stop-band
+stretch row (40 dB) misses there, as at the locked corners. A stop-band run of 16 frames
+cost about 1,020 CPU seconds and an image run 400 to 520, with a CI run sharing the
+machine. The block part of the command took 31 minutes on eight cores.

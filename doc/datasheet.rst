@@ -356,11 +356,11 @@ To see the model at work, scan every bin at tt::
 
 It builds the tap tables, runs each bin's centre and harmonic images through the model with
 the sequencer RTL in Icarus, several bins at a time, prints each bin as it finishes and
-writes ``build/scan/bins.png``. On an 8-core machine the scan itself takes about 20 s.
+writes ``build/scan/bins.png``. On an 8-core machine the scan itself takes 20 to 30 s.
 
 .. image:: img/scan_bins.png
 
-The plot above was written by ``make scan`` on commit 2059eaa: the tap tool's response of
+The plot above was written by ``make scan`` on commit 7a182fb: the tap tool's response of
 each bin with the tt kernel, and the model's level at each bin's centre and harmonic images
 with the parameters of ``model/params_tt.txt``.
 
@@ -372,23 +372,28 @@ bench gives the worst harmonic-image rejection over the 14 bins.
 Performance
 -----------
 
-The figures below are from ``signoff run`` in CI on commit 2059eaa (``bash .ci/run``,
-2026-12-20), written into the tables by ``make tables`` (``tools/tables.py``) from that run.
-Whole-scanner figures come from transient runs with the DAC core extracted from its layout
-(capacitance only) and the drivers, bank, common-mode generator and follower on their
-schematics, with the sequencer in co-simulation. Model figures come from the real-number
-model with its parameters measured at the same corner. Sequencer figures come from its
-routed layout. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and
-capacitors wcs), fast_hot (ff, 1.32 V, 85 C, bcs).
+The figures below are from ``signoff run`` in CI on commit 50bcdee (``bash .ci/run`` on a
+clean clone, 2026-12-20), written into the tables by ``make tables`` (``tools/tables.py``)
+from that run. Whole-scanner figures come from transient runs with the DAC core extracted
+from its layout (capacitance, with the gate lines' drawn resistance added) and the drivers,
+bank, common-mode generator and follower on their schematics, with the sequencer in
+co-simulation. Model figures come from the real-number model with its parameters measured
+at the same corner. Sequencer figures come from its routed layout. Corners: tt (1.2 V,
+27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 1.32 V,
+85 C, bcs).
 
 .. include:: performance.rst
 
-The stop-band stretch row is met at every corner. The stretch row on the model's image
-rejection of every bin is not: the worst bin gives 23.7 dB at tt, 26.9 dB at slow_cold and 19.5 dB at
-fast_hot (the 7.81 MHz bin, whose third harmonic at 23.4 MHz lies on the 6 MHz prototype's
-skirt, and at slow_cold the 85.94 MHz bin). The DNL row is also met in the drawn core's own
-configuration (``signoff/sf_dac.toml``, the same 40 seeds on the DAC alone), where DRC and
-LVS pass.
+The stop-band at the three tones of the specification's row (25, 60 and 110 MHz) is 39.2,
+39.6 and 38.7 dB, so the 40 dB stretch row is not met. The stop-band bench also measures
+the tone where the tap tool finds the table's least attenuation over the whole band from
+25 to 125 MHz at tt (53.3 MHz for this table): 35.8, 36.1 and 35.4 dB, held by the project
+row ``stopband_wholeband``. That figure is the stop-band across the IF; the three-tone
+figure is the specification's. The stretch row on the model's image rejection of every bin
+is not met either: the worst bin gives 24.2 dB at tt, 27.2 dB at slow_cold (the 85.94 MHz
+bin at both) and 20.4 dB at fast_hot (the 7.81 MHz bin). The DNL row is also met in the
+drawn core's own configuration (``signoff/sf_dac.toml``, the same 40 seeds on the DAC
+alone), where DRC and LVS pass.
 
 The image bench costs about 4 CPU minutes a run, so its mismatch seeds run outside CI in
 ``make crossed``; the record is in ``doc/crossed_corners.rst``.
@@ -396,9 +401,8 @@ The image bench costs about 4 CPU minutes a run, so its mismatch seeds run outsi
 .. image:: img/lowpass_6mhz.png
 
 The plot shows the tap tool's response of the 6 MHz table with each corner's kernel, the
-model's levels and the transistors' levels at each corner. The stop-band row judges 25, 60
-and 110 MHz; between them the tool puts the response at about -38 dB near 30 MHz and near
-90 MHz.
+model's levels at the model's tones, and the transistors' levels at the stop-band bench's
+tones, the whole-band tone at 53.3 MHz among them, at each corner.
 
 .. image:: img/image_bins.png
 
@@ -416,11 +420,12 @@ matched every tap within 0.70 LSB of code 255 at tt, and the model within 0.44 L
 (0.17 LSB RMS, ``tools/model.py weights``). The file served as a check of the model; no
 parameter is fitted to it.
 
-The tap tool's prediction of the stop-band at the corner, from its fitted kernel, lies
-3.4, 1.9 and 3.2 dB above the transistors at tt, slow_cold and fast_hot
-(``stopband.prediction_gap_db``). Its slot kernel carries one node per bit, where the series
-bits' strings keep charge on every inner node. The model carries those nodes and is the
-figure to use for a prediction.
+The tap tool's prediction of the three-tone stop-band at the corner, from its fitted
+kernel, lies within 0.3 dB of the transistors (+0.07, +0.30 and -0.13 dB at tt, slow_cold
+and fast_hot, ``stopband.prediction_gap_db``). When the window was chosen on the three tones
+alone, the tool stood 1.9 to 3.4 dB above the transistors there. Its slot kernel carries one
+node per bit, where the series bits' strings keep charge on every inner node. The model
+carries those nodes.
 
 Noise is an estimate from .noise: ngspice has no periodic noise analysis, and its devices are
 silent in transient. For every configuration of the frame (each tap's code, the reset and
@@ -449,7 +454,8 @@ Extraction is capacitance only, so the bus resistances of the drawn core are han
 that no bench simulates, and its gate-line resistances are computed from the drawing (see
 Drawn DAC core).
 
-The sequencer's worst slack is small: +0.032 ns (setup at the slow corner).
+The sequencer's worst slack is small: +0.020 ns (setup at the slow corner, with the routed
+capacitance scaled by 1.12), short of the 50 ps margin that was aimed at.
 
 At the crossed corner with slow transistors and fast resistors (ss, 1.08 V, -40 C, bcs) the
 unit switch reaches 3.33 % of R_u against its 3 % budget (``doc/crossed_corners.rst``).

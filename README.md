@@ -24,38 +24,46 @@ the sequencer sets the filter.
 
 ## Results
 
-The figures below were measured by `signoff run` in CI on commit 2059eaa (`bash .ci/run`,
-2026-12-20), where both configurations end in SIGNOFF PASS. Whole-scanner rows run on
-transistors with the DAC core extracted from its layout and the other analog blocks on
-their schematics; model rows come from the real-number model with its parameters measured
-at the same corner; sequencer rows from its routed layout. Corners: tt (1.2 V, 27 C),
-slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 1.32 V, 85 C,
-bcs).
+The figures below were measured by `signoff run` in CI on commit 50bcdee (`bash .ci/run` on
+a clean clone, 2026-12-20), where both configurations end in SIGNOFF PASS. Whole-scanner
+rows run on transistors with the DAC core extracted from its layout and the other analog
+blocks on their schematics; model rows come from the real-number model with its parameters
+measured at the same corner; sequencer rows from its routed layout. Corners: tt (1.2 V,
+27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs), fast_hot (ff, 1.32 V,
+85 C, bcs).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| gain at 1.5 MHz, nearest either limit over source common modes 0.265 to 0.335 V | -3 to +1 dB | +0.01 dB | -0.24 dB | +0.15 dB | met |
-| stop-band, worst of 25, 60, 110 MHz (extracted core) | at least 30 dB | 45.4 dB | 46.6 dB | 45.8 dB | met |
-| 5 MHz gain over 1.5 MHz | at least -3 dB | -1.77 dB | -1.86 dB | -1.66 dB | met |
-| 7 MHz loss over 1.5 MHz | at least 3 dB | 3.73 dB | 3.95 dB | 3.47 dB | met |
-| image rejection, 31.25 MHz bin at 93.75 MHz (extracted core) | at least 30 dB | 39.7 dB | 42.5 dB | 37.5 dB | met |
-| major-carry DNL, worst of 40 seeds (extracted core) | at most 1 LSB | | 0.55 LSB | | met |
-| differential noise at the bank, 85 C (estimate from .noise) | at most 65 uV rms | 43.8 uV | 44.4 uV | 43.8 uV | met |
-| power, analog blocks on transistors plus the routed sequencer | at most 5 mW | 3.28 mW | | | met |
-| model against extracted transistors, stop-band | at most 3 dB | 0.15 dB | 1.96 dB | 1.44 dB | met |
-| common-mode loop phase margin, worse of reset open and closed | at least 45 deg | 83.9 deg | 80.8 deg | 87.2 deg | met |
+| gain at 1.5 MHz, nearest either limit over source common modes 0.265 to 0.335 V | -3 to +1 dB | -0.01 dB | -0.26 dB | +0.12 dB | met |
+| stop-band, worst of the three tones 25, 60, 110 MHz (extracted core) | at least 30 dB | 39.2 dB | 39.6 dB | 38.7 dB | met |
+| stop-band at the whole-band tone, 53.3 MHz, where the tap tool puts the table's least attenuation over 25 to 125 MHz at tt (project row, extracted core) | at least 30 dB | 35.8 dB | 36.1 dB | 35.4 dB | met |
+| 5 MHz gain over 1.5 MHz | at least -3 dB | -1.84 dB | -1.94 dB | -1.72 dB | met |
+| 7 MHz loss over 1.5 MHz | at least 3 dB | 3.86 dB | 4.09 dB | 3.61 dB | met |
+| image rejection, 31.25 MHz bin at 93.75 MHz (extracted core) | at least 30 dB | 38.4 dB | 38.7 dB | 38.2 dB | met |
+| major-carry DNL, worst of 40 seeds (extracted core) | at most 1 LSB | | 0.63 LSB | | met |
+| differential noise at the bank, 85 C (estimate from .noise) | at most 65 uV rms | 44.0 uV | 44.6 uV | 43.9 uV | met |
+| power, analog blocks on transistors plus the routed sequencer | at most 5 mW | 3.12 mW | | | met |
+| model against extracted transistors, stop-band | at most 3 dB | 0.88 dB | 1.30 dB | 0.02 dB | met |
+| common-mode loop phase margin, worse of reset open and closed | at least 45 deg | 84.0 deg | 80.9 deg | 87.2 deg | met |
 | sequencer bench failures, reset test unknown outputs | 0 | 0, 0 | | | met |
-| sequencer worst slack at slow and fast, 5 % derate, routed | at least 0 ns | +0.032 ns | | | met |
+| sequencer worst slack at slow and fast, 5 % derate, routed, parasitics scaled per corner | at least 0 ns | +0.020 ns | | | met |
 | sequencer routing violations | 0 | 0 | | | met |
-| stretch: stop-band (extracted core) | at least 40 dB | 45.4 dB | 46.6 dB | 45.8 dB | met |
-| stretch: image rejection of every bin on the model | at least 40 dB | 23.7 dB | 26.9 dB | 19.5 dB | not met |
+| stretch: stop-band at the three tones (extracted core) | at least 40 dB | 39.2 dB | 39.6 dB | 38.7 dB | not met |
+| stretch: image rejection of every bin on the model | at least 40 dB | 24.2 dB | 27.2 dB | 20.4 dB | not met |
+
+The three-tone stop-band is the row of the specification. The whole-band tone is the
+stop-band where the tap tool finds the 6 MHz table weakest between 25 and 125 MHz, and it is
+the figure to use across the IF. The 6 MHz window is chosen on the worst of the whole band
+and the 31.25 MHz image, so the three tones no longer reach the 40 dB stretch row as they
+did when the window was chosen on them alone (45 dB, with the whole band at 31 dB).
 
 The drawn DAC core passes DRC and LVS in its own configuration (`signoff/sf_dac.toml`).
 The project's own block rows pass at every corner in the same run; `doc/datasheet.rst` lists
 them with the model's and the sequencer's figures. The crossed corners (`make crossed`,
-outside CI) are recorded in `doc/crossed_corners.rst` from a run on an earlier commit
-(36386af), before the tone benches' step cap and the sequencer's repair, and were not run
-again; one block row misses there and stands in `signoff/pending`.
+outside CI) are recorded in `doc/crossed_corners.rst` from runs on this design; one block
+row misses there and stands in `signoff/pending`, with the two stretch rows, the
+sequencer's setup margin of 50 ps that was aimed at and not reached, and calibrated
+operation, which is not built yet.
 
 ![6 MHz low-pass bin](doc/img/lowpass_6mhz.png)
 
@@ -65,7 +73,7 @@ model's levels and the transistors' levels at each corner, on the extracted core
 
 ![DAC core](doc/img/sf_dac_layout.png)
 
-What is not met, the image stretch row among it, is listed in `signoff/pending`, which CI
+What is not met, the stretch rows among it, is listed in `signoff/pending`, which CI
 prints.
 
 ## Getting started
@@ -87,7 +95,7 @@ Scan every bin of the IF on the real-number model at tt. It draws and extracts t
 builds the tap tables, and runs each bin's centre and harmonic images through the model
 with the sequencer RTL, printing each bin as it finishes and writing the response plot
 `build/scan/bins.png`. From a fresh clone on an 8-core machine it takes about a minute, of
-which the scan itself is about 20 s:
+which the scan itself is 20 to 30 s:
 
     make -j4 scan
 
