@@ -169,10 +169,15 @@ def test_stopband_run_without_a_corner_fails(tmp_path, nominal_kernel, monkeypat
         frames.measure("stopband", tmp_path)
 
 
-def test_image_rejection_sign(tmp_path):
+def write_image_run(folder):
+    """An image run whose 31.25 MHz tone stands 40 dB over its 93.75 MHz image."""
     plan = frames.PLANS["image"]
     levels = {(31.25e6, 0.0): 0.8, (93.75e6, 0.0): 0.008}
-    write_waveform(tmp_path, plan, held_values(plan, levels))
+    write_waveform(folder, plan, held_values(plan, levels))
+
+
+def test_image_rejection_sign(tmp_path):
+    write_image_run(tmp_path)
     assert frames.measure("image", tmp_path)["rejection_db"] == pytest.approx(40.0, abs=0.01)
 
 
@@ -407,9 +412,7 @@ def test_stopband_fails_without_a_whole_band_file(tmp_path, nominal_kernel):
 # Operating point
 
 def test_transient_operating_point_fails_the_run(tmp_path):
-    plan = frames.PLANS["image"]
-    levels = {(31.25e6, 0.0): 0.8, (93.75e6, 0.0): 0.008}
-    write_waveform(tmp_path, plan, held_values(plan, levels))
+    write_image_run(tmp_path)
     assert frames.measure("image", tmp_path)["rejection_db"] == pytest.approx(40.0, abs=0.01)
     (tmp_path / "run.log").write_text("Note: Transient op started\nTransient op finished successfully\n"
                                       "Total analysis time (seconds) = 321.5\n")
@@ -418,9 +421,7 @@ def test_transient_operating_point_fails_the_run(tmp_path):
 
 
 def test_missing_log_fails(tmp_path):
-    plan = frames.PLANS["image"]
-    levels = {(31.25e6, 0.0): 0.8, (93.75e6, 0.0): 0.008}
-    write_waveform(tmp_path, plan, held_values(plan, levels))
+    write_image_run(tmp_path)
     (tmp_path / "run.log").unlink()
     with pytest.raises(frames.MeasureError, match="log is missing"):
         frames.measure("image", tmp_path)

@@ -444,13 +444,14 @@ def test_judged_score_is_the_worse_of_whole_band_and_image():
     cases = taps.rc_cases(CIRCUIT)
     design = taps.Circuit(bank_f=CIRCUIT.bank_f * 1.1)
     words = taps.design_table(5.0e6, 9.0, 0.0, design)
-    score = taps.score_of(words, 5.0e6, 9.0, design, cases, taps.Band(), judge=True)
+    tones = taps.worst_figures(words, cases)
+    score = taps.score_of(tones, words, 5.0e6, 9.0, design, cases, judge=True)
     whole = taps.worst_figures(words, cases, taps.WHOLE_BAND_SEARCH)["atten_db"][0]
     bandpass = taps.design_table(5.0e6, 9.0, 31.25e6, design)
     image = min(taps.image_rejection_db(bandpass, 31.25e6, 93.75e6, f, c) for c, f in cases)
     assert score == pytest.approx(min(whole, image))
     assert whole <= taps.worst_figures(words, cases)["atten_db"][0]
-    assert taps.score_of(words, 5.0e6, 9.0, design, cases, taps.Band(), judge=False) == pytest.approx(
+    assert taps.score_of(tones, words, 5.0e6, 9.0, design, cases, judge=False) == pytest.approx(
         taps.worst_figures(words, cases)["atten_db"][0])
 
 
@@ -458,8 +459,9 @@ def test_judged_score_is_the_worse_of_whole_band_and_image():
 def test_judged_search_keeps_the_best_in_either_order(betas):
     cases = taps.rc_cases(CIRCUIT)
     design = taps.Circuit(bank_f=CIRCUIT.bank_f * 1.1)
-    scores = {beta: taps.score_of(taps.design_table(5.0e6, beta, 0.0, design), 5.0e6, beta, design, cases,
-                                  taps.Band(), judge=True) for beta in betas}
+    tables = {beta: taps.design_table(5.0e6, beta, 0.0, design) for beta in betas}
+    scores = {beta: taps.score_of(taps.worst_figures(words, cases), words, 5.0e6, beta, design, cases, judge=True)
+              for beta, words in tables.items()}
     assert abs(scores[8.5] - scores[10.0]) > 0.5
     choice = taps.choose_lowpass(CIRCUIT, betas=list(betas), cutoffs_hz=[5.0e6], design_factors=[1.1], judge=True)
     assert choice.beta == max(scores, key=scores.get)

@@ -447,10 +447,10 @@ WHOLE_BAND_SEARCH = Band(stop_hz=tuple(np.arange(WHOLE_BAND_HZ[0], WHOLE_BAND_HZ
 SCAN_IMAGE_HZ = (31.25e6, 93.75e6)
 
 
-def score_of(words, cutoff, beta, design_circuit, cases, band, judge):
-    """The figure a window is chosen on: the stop-band at the band's tones, or with judge set the
-    worst of the whole stop band and the 31.25 MHz bin's image from the same prototype."""
-    worst = worst_figures(words, cases, band)
+def score_of(worst, words, cutoff, beta, design_circuit, cases, judge):
+    """The figure a window is chosen on: the stop-band at the band's tones (worst, from
+    worst_figures), or with judge set the worst of the whole stop band and the 31.25 MHz bin's
+    image from the same prototype."""
     if not judge:
         return worst["atten_db"][0]
     whole = worst_figures(words, cases, WHOLE_BAND_SEARCH)["atten_db"][0]
@@ -473,7 +473,7 @@ def best_for_factor(design_factor, betas, cutoffs_hz, circuit, cases, band, judg
                     continue
                 if worst["loss_7mhz_db"][0] < LOSS_7MHZ_MIN_DB:
                     continue
-                score = score_of(words, cutoff, beta, design_circuit, cases, band, judge)
+                score = score_of(worst, words, cutoff, beta, design_circuit, cases, judge)
             except TableError:
                 continue
             if best is None or score > best.worst_db:
